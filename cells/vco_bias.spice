@@ -1,42 +1,73 @@
 * vco_bias: always-on varactor and bank bias
 .subckt vco_bias VBV VBB VDD VSS
 
-* divider of 25 units of 163 kohm (w 0.35, l 175): 4.1 Mohm, 0.48 uA at 1.98 V
-* VBV = 18.5/25 VDD rather than 0.8 VDD, because at VTUNE = VDD the depleted varactor
+* divider of 50 identical units of 88 kohm (w 0.35, l 87.4): 4.4 Mohm, 0.45 uA at 1.98 V and tt
+* VBV = 37/50 VDD rather than 0.8 VDD, because at VTUNE = VDD the depleted varactor
 * passes almost the whole tank swing to its gate, and the gate must peak below 1.98 V.
-* VDD to VBV, 6.5 units
-XR1 VDD n1 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR7 n6 VBV VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+* One unit length for every resistor keeps both ratios set by unit count alone, so they
+* track over process and mismatch.
+* VDD to VBV, 13 units
+XR1 VDD n1 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR7 n6 n7 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR8 n7 n8 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR9 n8 n9 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR10 n9 n10 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR11 n10 n11 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR12 n11 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR13 n12 VBV VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 
-* VBV to VBB, half a unit: VBB = 18/25 VDD
-XR8 VBV VBB VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+* VBV to VBB, 1 unit: VBB = 36/50 VDD
+XR14 VBV VBB VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 
-* VBB to VSS, 18 units
-XR9 VBB n8 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR10 n8 n9 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR11 n9 n10 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR12 n10 n11 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR13 n11 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR14 n12 n13 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR15 n13 n14 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR16 n14 n15 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR17 n15 n16 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR18 n16 n17 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR19 n17 n18 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR20 n18 n19 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR21 n19 n20 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR22 n20 n21 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR23 n21 n22 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR24 n22 n23 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR25 n23 n24 VSS sky130_fd_pr__res_high_po w=0.35 l=175
-XR26 n24 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=175
+* VBB to VSS, 36 units
+XR15 VBB n15 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR16 n15 n16 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR17 n16 n17 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR18 n17 n18 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR19 n18 n19 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR20 n19 n20 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR21 n20 n21 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR22 n21 n22 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR23 n22 n23 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR24 n23 n24 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR25 n24 n25 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR26 n25 n26 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR27 n26 n27 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR28 n27 n28 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR29 n28 n29 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR30 n29 n30 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR31 n30 n31 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR32 n31 n32 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR33 n32 n33 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR34 n33 n34 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR35 n34 n35 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR36 n35 n36 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR37 n36 n37 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR38 n37 n38 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR39 n38 n39 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR40 n39 n40 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR41 n40 n41 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR42 n41 n42 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR43 n42 n43 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR44 n43 n44 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR45 n44 n45 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR46 n45 n46 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR47 n46 n47 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR48 n47 n48 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR49 n48 n49 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XR50 n49 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 
-* VBV decoupling, 12 units of 30 x 30 um: 22 pF, so the 800 kohm Thevenin corner sits near 9 kHz
+* Dummies at both ends of the drawn array give the outer units the same neighbours and
+* etch as the inner ones. Both ends sit on VSS, so they carry no current.
+XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+
+* VBV decoupling, 12 units of 30 x 30 um: 22 pF, so the 850 kohm Thevenin corner sits near 9 kHz
 XC1 VBV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 VBV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC3 VBV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
