@@ -4,8 +4,9 @@ CONFIG := signoff/cievco24.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 TYP := build/typ/spec
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 
-.PHONY: typ corners mc test check clean
+.PHONY: typ corners crossings mc layout gds merged extract test check clean
 
 typ:
 	signoff sim $(CONFIG) tune current --corner tt --samples 0 -j $(JOBS) --out build/typ
@@ -18,13 +19,40 @@ typ:
 corners:
 	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv --samples 0 -j $(JOBS) --out build/corners
 
+# The tune bench takes two VTUNE points here, and both benches run even if the first misses a row.
+crossings:
+	signoff sim benches/crossings.toml tune --corner $(CROSSINGS) --samples 0 --at iss1_en=0,1 --at vtune_points=2 -j $(JOBS) --out build/crossings/tune; \
+	tune=$$?; \
+	signoff sim benches/crossings.toml startup buffer current standby oxide tail cv powerup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks; \
+	blocks=$$?; \
+	[ $$tune -eq 0 ] && [ $$blocks -eq 0 ]
+
 mc:
 	signoff sim $(CONFIG) tune --corner tt -j $(JOBS) --out build/mc
+
+gds:
+	$(PYTHON) layout/vco_core.py build/gds
+
+layout:
+	$(PYTHON) layout/vco_core.py build/gds doc/vco_core.png
+	cp build/gds/tank_route.spice cells/tank_route.spice
+
+# Magic gives every finger its own device, which simulates about nine times slower, so the
+# benches run a copy with the fingers merged back and every capacitor kept.
+merged: gds
+	signoff extract -D merged= signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.merged.spice
+
+extract: merged
+	@for config in signoff/vco_*.toml; do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test merged
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -3,21 +3,19 @@
 
 * highest band, where the swing is largest; VTUNE at 0 first, then at VDD
 .param iss1_en=1 band0=0 band1=0
-.include benches/fixture.sp
+.include benches/drivers.sp
+.include benches/macro.sp
 .csparam vdd=vdd
 VVT vtune_drv 0 0
 VEN iss_en_drv 0 PWL(0 0 100p {vdd})
 
 * start-up charge at the edge
-IKICK xdut.tankn xdut.tankp PWL(0 0 10p 0 20p 200u 40p 200u 50p 0)
+IKICK tankn tankp PWL(0 0 10p 0 20p 200u 40p 200u 50p 0)
 
 .control
 set num_threads=1
-save vtune v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.tail)
-+ v(xdut.xcore.xvar.gp) v(xdut.xcore.xvar.gn)
-+ v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1)
-+ v(xdut.xcore.xbank.u0p) v(xdut.xcore.xbank.u0n) v(xdut.xcore.xbank.u1p)
-+ v(xdut.xcore.xbank.u1n) v(xdut.xcore.xbank.u2p) v(xdut.xcore.xbank.u2n)
+save vtune v(tankp) v(tankn) v(xcore.tail) v(xcore.xvar.gp) v(xcore.xvar.gn)
++ v(xcore.xbank.g0) v(xcore.xbank.g1) v(xcore.xbank.u0p) v(xcore.xbank.u0n)
 
 set vox_max = 0
 set vsw_max = 0
@@ -27,8 +25,8 @@ while runs < 2
   tran 10p 300n 0 10p
 
   * varactor: gate to channel (VTUNE) and gate to body (VSS)
-  let gate_p = v(xdut.xcore.xvar.gp)
-  let gate_n = v(xdut.xcore.xvar.gn)
+  let gate_p = v(xcore.xvar.gp)
+  let gate_n = v(xcore.xvar.gn)
   let var = vector(4)
   let var[0] = vecmax(abs(gate_p - vtune))
   let var[1] = vecmax(abs(gate_n - vtune))
@@ -37,22 +35,22 @@ while runs < 2
   let vox = vecmax(var)
 
   * bank switches: gate to source and drain
-  let g0 = v(xdut.xcore.xbank.g0)
-  let g1 = v(xdut.xcore.xbank.g1)
-  let sw = vector(6)
-  let sw[0] = vecmax(abs(g0 - v(xdut.xcore.xbank.u0p)))
-  let sw[1] = vecmax(abs(g0 - v(xdut.xcore.xbank.u0n)))
-  let sw[2] = vecmax(abs(g1 - v(xdut.xcore.xbank.u1p)))
-  let sw[3] = vecmax(abs(g1 - v(xdut.xcore.xbank.u1n)))
-  let sw[4] = vecmax(abs(g1 - v(xdut.xcore.xbank.u2p)))
-  let sw[5] = vecmax(abs(g1 - v(xdut.xcore.xbank.u2n)))
+  * Units 1 and 2 are drawn exactly as unit 0 and are off here too, and the extraction cannot
+  * tell their plates apart, so unit 0's plates stand for all three against both gates.
+  let g0 = v(xcore.xbank.g0)
+  let g1 = v(xcore.xbank.g1)
+  let sw = vector(4)
+  let sw[0] = vecmax(abs(g0 - v(xcore.xbank.u0p)))
+  let sw[1] = vecmax(abs(g0 - v(xcore.xbank.u0n)))
+  let sw[2] = vecmax(abs(g1 - v(xcore.xbank.u0p)))
+  let sw[3] = vecmax(abs(g1 - v(xcore.xbank.u0n)))
   let vsw = vecmax(sw)
 
   * pair: gate to source and gate to drain
   let pair = vector(3)
-  let pair[0] = vecmax(abs(v(xdut.tankp) - v(xdut.xcore.tail)))
-  let pair[1] = vecmax(abs(v(xdut.tankn) - v(xdut.xcore.tail)))
-  let pair[2] = vecmax(abs(v(xdut.tankp) - v(xdut.tankn)))
+  let pair[0] = vecmax(abs(v(tankp) - v(xcore.tail)))
+  let pair[1] = vecmax(abs(v(tankn) - v(xcore.tail)))
+  let pair[2] = vecmax(abs(v(tankp) - v(tankn)))
   let vpair = vecmax(pair)
 
   let vt = vtune[length(vtune) - 1]

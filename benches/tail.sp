@@ -5,8 +5,8 @@ vco_tail gate filter corner
 vdd vdd 0 {vdd}
 
 * reference, 250 uA with 1 Mohm across it, AC stimulus here
-iref vdd ref dc 250u ac 1
-rref vdd ref 1meg
+iref vdd iref dc 250u ac 1
+rref vdd iref 1meg
 
 * enables high through 1 kohm
 vsupply_en en_source 0 {vdd}
@@ -18,15 +18,15 @@ ren1 en1_source en1 1k
 vtail tail_source 0 1.0
 rtail tail_source tail 10
 
-xdut ref en en1 tail vbias vdd 0 vco_tail
+xdut iref en en1 tail vdd 0 vco_tail
 
 .control
 set num_threads=1
-save vbias xdut.gate
+save iref xdut.gate
 ac dec 100 10 100meg
 
 * tail gate over diode gate
-let ratio = vdb(xdut.gate) - vdb(vbias)
+let ratio = vdb(xdut.gate) - vdb(iref)
 let target = ratio[0] - 3
 
 * A failed measure leaves the sentinel, so nothing is printed. The measure's own

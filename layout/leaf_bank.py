@@ -4,7 +4,7 @@ from devices import (Canvas, CAPM, LI, MCON, MET1, MET2, MET3, MET4, MET5, NWELL
                      contacts, cut_column, mim_plate, nfet, pfet, poly_contact, ptap, ntap,
                      res_high_po_h, via4_array, via_stack)
 
-FIXED_SIDE = 14.0
+FIXED_SIDE = 12.3
 UNIT_SIDE = 11.6
 SWITCH_FINGERS = 10
 SWITCH_FINGER = 5.0
@@ -209,10 +209,10 @@ def draw_vco_bank(layout):
 
     # switched units, bit 1's two either side of bit 0
     base = 18.5
-    rows = [(base + 2 * ROW_PITCH, "left", BUS_B1, "1"), (base + ROW_PITCH, "right", BUS_B0, "0"),
-            (base, "left", BUS_B1, "1")]
+    rows = [(base + 2 * ROW_PITCH, "left", BUS_B1), (base + ROW_PITCH, "right", BUS_B0),
+            (base, "left", BUS_B1)]
     plates, bodies = [], []
-    for yc, gate_side, bus, bit in rows:
+    for yc, gate_side, bus in rows:
         top, body = unit(canvas, yc, gate_side, bus)
         plates.append(top)
         bodies.append(body)

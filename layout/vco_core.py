@@ -161,7 +161,17 @@ def draw(layout):
     return core, resistance
 
 
-def main(out):
+def picture(path, gds):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 900, 420)
+
+
+def main(out, image):
     layout = db.Layout()
     layout.dbu = 0.001
     core, resistance = draw(layout)
@@ -171,8 +181,14 @@ def main(out):
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(os.path.join(out, f"{name}.gds"), options)
+    with open(os.path.join(out, "tank_route.spice"), "w") as handle:
+        handle.write("* tank route resistance of vco_core a side, from its met5 planes;"
+                     " written by layout/vco_core.py\n")
+        handle.write(f".param tank_route={resistance:.4f}\n")
+    if image:
+        picture(image, os.path.join(out, "vco_core.gds"))
     print(f"tank route resistance {resistance:.4f} ohm a side")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -1,0 +1,126 @@
+* cievco24 powerup: bias settling after VDD and IREF ramp up, and oxide stress on the way
+.include benches/cells.sp
+
+* ISS_EN rises at 250 us, later than the promised wait of 200 us, so a bias that
+* settles late still gives a figure.
+.param ramp=10u enable=250u run=40n
+.param tstop={enable + run}
+.csparam enable=enable
+.csparam run=run
+.csparam tstop=tstop
+
+* supply and reference ramp from 0
+* The op run takes the dc values, which are the settled state.
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+VREF vref 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+IREF vref iref dc 250u pwl(0 0 {ramp} 250u)
+RREF vref iref 1meg
+
+* controls through source resistance: highest band, high-current mode
+* VTUNE follows VDD, because the lagging VBV then leaves the most across the varactor.
+VB0 band0_drv 0 0
+RB0 band0_drv band0 1k
+VB1 band1_drv 0 0
+RB1 band1_drv band1 1k
+VEN1 iss_1_en_drv 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+REN1 iss_1_en_drv iss_1_en 1k
+VVT vtune_drv 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+RVT vtune_drv vtune 100
+
+* ISS_EN low through the ramp and the wait
+VEN iss_en_drv 0 dc 0 pwl(0 0 {enable} 0 {enable + 100p} {vdd})
+REN iss_en_drv iss_en 200
+
+.include benches/macro.sp
+
+* start-up charge at the edge
+IKICK tankn tankp PWL(0 0 {enable + 10p} 0 {enable + 20p} 200u {enable + 40p} 200u {enable + 50p} 0)
+
+.control
+set num_threads=1
+save vtune tankp tankn vbb xcore.vbv xcore.xtail.gate
++ xcore.xvar.gp xcore.xvar.gn
++ xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.u0p xcore.xbank.u0n
+
+* settled state, ISS_EN low
+op
+let vbv_end = v(xcore.vbv)
+let vbb_end = v(vbb)
+let gate_end = v(xcore.xtail.gate)
+set vbv_end = "$&vbv_end"
+set vbb_end = "$&vbb_end"
+set gate_end = "$&gate_end"
+echo "settled: VBV $vbv_end V, VBB $vbb_end V, tail gate $gate_end V"
+destroy all
+
+* Steps of up to 10 ns while the oscillator is off. After ISS_EN rises the
+* truncation error control shortens them by itself.
+tran 1n $&tstop 0 10n
+
+* settling to 1% of the settled value, from the start of the ramp
+let error_vbv = abs(v(xcore.vbv) - $vbv_end)
+let error_vbb = abs(v(vbb) - $vbb_end)
+let error_gate = abs(v(xcore.xtail.gate) - $gate_end)
+let band_vbv = 0.01*$vbv_end
+let band_vbb = 0.01*$vbb_end
+let band_gate = 0.01*$gate_end
+let settle_max_us = 0
+let settled = 1
+foreach node vbv vbb gate
+  let error = error_{$node}
+  let band = band_{$node}
+  let settle = -1
+  meas tran settle when error = $&band cross=last to=$&enable >> meas.log
+  meas tran error_at_enable find error at=$&enable >> meas.log
+  if settle > 0 & error_at_enable < band
+    let settle_us = settle*1e6
+    echo "settle_{$node}_us = $&settle_us"
+    if settle_us > settle_max_us
+      let settle_max_us = settle_us
+    end
+  else
+    let settled = 0
+    echo "$node is not within 1% when ISS_EN rises"
+  end
+end
+if settled = 1
+  echo "settle_max_us = $&settle_max_us"
+end
+
+* oxides during the ramp: varactor gate to VTUNE and to VSS, bank switch gate to source and drain
+let ramp_only = time lt enable
+let gate_p = v(xcore.xvar.gp)
+let gate_n = v(xcore.xvar.gn)
+let g0 = v(xcore.xbank.g0)
+let g1 = v(xcore.xbank.g1)
+let var = vector(4)
+let var[0] = vecmax(ramp_only*abs(gate_p - vtune))
+let var[1] = vecmax(ramp_only*abs(gate_n - vtune))
+let var[2] = vecmax(ramp_only*abs(gate_p))
+let var[3] = vecmax(ramp_only*abs(gate_n))
+* Units 1 and 2 are drawn exactly as unit 0 and are off here too, and the extraction cannot
+* tell their plates apart, so unit 0's plates stand for all three against both gates.
+let sw = vector(4)
+let sw[0] = vecmax(ramp_only*abs(g0 - v(xcore.xbank.u0p)))
+let sw[1] = vecmax(ramp_only*abs(g0 - v(xcore.xbank.u0n)))
+let sw[2] = vecmax(ramp_only*abs(g1 - v(xcore.xbank.u0p)))
+let sw[3] = vecmax(ramp_only*abs(g1 - v(xcore.xbank.u0n)))
+let vox = vecmax(var)
+let vsw = vecmax(sw)
+echo "ramp: varactor $&vox V, bank switch $&vsw V"
+let vox_ramp_max_v = vox
+if vsw > vox
+  let vox_ramp_max_v = vsw
+end
+echo "vox_ramp_max_v = $&vox_ramp_max_v"
+
+* the oscillator starts
+* The steps here are coarse, so this swing reads about 2% high. It only shows the start.
+let tank = v(tankp) - v(tankn)
+let from = enable + run - 5n
+meas tran tank_hi max tank from=$&from to=$&tstop >> meas.log
+meas tran tank_lo min tank from=$&from to=$&tstop >> meas.log
+let tank_run_mv = 500*(tank_hi - tank_lo)
+echo "tank_run_mv = $&tank_run_mv"
+.endc
+.end

@@ -14,6 +14,10 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 **Buffer swing short with 150 ohm loads.** With the pair gates at VBB the buffer tail has only 0.2 to 0.3 V at the ss corners and runs in triode, so it carries 2.1 to 2.8 mA instead of 3 mA. The swing at ss_hot was 256 to 334 mV. The loads were raised to about 195 ohm with a 36 um pair.
 
+**Tuning window closed at the corner crossings.** The tune bench with two VTUNE points gave f_low = 2.348 GHz with slow transistors and low passives (-40 C, 1.62 V) and f_high = 2.540 GHz with fast transistors and high passives (105 C, 1.62 V), against the margin rows' 2.34 and 2.54 GHz. At the locked corners the shifts of the MIMs and the varactor partly cancel, and at these crossings they add up. The fixed MIM went from 14.5 to 14 um squares, and the bank unit (10.85 to 11.6 um) and the varactor (84 to 96 fingers, coupling MIMs 22.15 to 23.65 um) grew by 14% together to keep the overlap. The worst ends are now 2.318 and 2.584 GHz, and both crossings are corners of the sign-off.
+
+**Bias slower to settle than estimated.** A development run of the powerup bench with ISS_EN at 100 us found VBV still 38 mV (2.8%) from its settled value at tt. The estimate of about 18 us counted only the 22 pF on VBV, but VBB's decoupling and the varactor coupling and bank MIMs behind both nodes charge through the same divider, so the time constant is 29 us. ISS_EN in the bench now rises at 250 us, and the promised wait is 200 us against a worst settling time of 179 us.
+
 ## Netlists and benches
 
 **Varactor on the wrong pins.** The first varactor had its gate on the drain pin, so the C-V bench read a flat 55 fF. The kit's pin order is d g s b.
@@ -25,3 +29,5 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 **False enable kick.** A development bench of vco_tail showed a 14.6% kick, which was the trapezoidal rule ringing on the tail current from step to step. Gear integration in that bench showed 1.9% at most.
 
 **Parallel runs in one folder.** Two `signoff sim` runs of the same bench at different corners wrote into the same run folder and one result was lost. Each parallel run now gets its own folder with `--out`.
+
+**Comparison taken as a redirect.** In the power-up bench `let ramp_only = time < wait` made ngspice read its input from a file named wait and left the vector empty, because `<` on a control line is a redirection. The bench uses `lt`.
