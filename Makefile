@@ -8,7 +8,7 @@ CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] 
 
 .PHONY: typ corners crossings mc layout gds merged extract test check clean
 
-typ:
+typ: merged
 	signoff sim $(CONFIG) tune current --corner tt --samples 0 -j $(JOBS) --out build/typ
 	@for mode in 0 1; do \
 	  echo "== tt, iss1_en = $$mode: frequency against VTUNE for each code"; \
@@ -16,18 +16,18 @@ typ:
 	done
 	@grep -h "_ma = " $(TYP)/current/tt/run.log
 
-corners:
-	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv --samples 0 -j $(JOBS) --out build/corners
+corners: merged
+	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv powerup --samples 0 -j $(JOBS) --out build/corners
 
 # The tune bench takes two VTUNE points here, and both benches run even if the first misses a row.
-crossings:
+crossings: merged
 	signoff sim benches/crossings.toml tune --corner $(CROSSINGS) --samples 0 --at iss1_en=0,1 --at vtune_points=2 -j $(JOBS) --out build/crossings/tune; \
 	tune=$$?; \
 	signoff sim benches/crossings.toml startup buffer current standby oxide tail cv powerup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks; \
 	blocks=$$?; \
 	[ $$tune -eq 0 ] && [ $$blocks -eq 0 ]
 
-mc:
+mc: merged
 	signoff sim $(CONFIG) tune --corner tt -j $(JOBS) --out build/mc
 
 gds:

@@ -15,11 +15,11 @@ IKICK xdut.tankn xdut.tankp PWL(0 0 1n 0 1.02n 200u 1.04n 200u 1.06n 0)
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn)
 
-* 100 cycles after 30 ns of settling
+* 100 cycles after the first 50
 tran 5p 80n 0 5p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
-meas tran top_start when vdiff=0 rise=80 > meas.log
-meas tran top_stop when vdiff=0 rise=180 >> meas.log
+meas tran top_start when vdiff=0 rise=50 > meas.log
+meas tran top_stop when vdiff=0 rise=150 >> meas.log
 let f_top_ghz = 100 / (top_stop - top_start) / 1e9
 echo "f_top_ghz = $&f_top_ghz"
 destroy all
@@ -29,8 +29,8 @@ alter vb1 dc = $&vdd
 alter vvt dc = 0.2
 tran 5p 80n 0 5p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
-meas tran bottom_start when vdiff=0 rise=70 >> meas.log
-meas tran bottom_stop when vdiff=0 rise=170 >> meas.log
+meas tran bottom_start when vdiff=0 rise=50 >> meas.log
+meas tran bottom_stop when vdiff=0 rise=150 >> meas.log
 let f_bottom_ghz = 100 / (bottom_stop - bottom_start) / 1e9
 echo "f_bottom_ghz = $&f_bottom_ghz"
 .endc

@@ -13,10 +13,11 @@ XRBP GP VBB VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRBN GN VBB VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 * loads
-* About 195 ohm rather than 150 ohm, because the tail runs near 2.1 mA at ss_hot with its
-* drain at 0.26 V. The wide body keeps the 3 mA peak at 0.5 mA/um.
-XRLP VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.2
-XRLN VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.2
+* About 217 ohm rather than 150 ohm, because the tail runs near 2.1 mA at ss_hot with its
+* drain at 0.26 V, and low passives at 105 C and 1.62 V take another 7% off the swing.
+* The wide body keeps the 3 mA peak at 0.5 mA/um.
+XRLP VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.45
+XRLN VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.45
 
 * pair
 * 36/0.15: overdrive 0.12 to 0.18 V, 27 fF of gate

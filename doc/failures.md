@@ -14,9 +14,35 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 **Buffer swing short with 150 ohm loads.** With the pair gates at VBB the buffer tail has only 0.2 to 0.3 V at the ss corners and runs in triode, so it carries 2.1 to 2.8 mA instead of 3 mA. The swing at ss_hot was 256 to 334 mV. The loads were raised to about 195 ohm with a 36 um pair.
 
-**Tuning window closed at the corner crossings.** The tune bench with two VTUNE points gave f_low = 2.348 GHz with slow transistors and low passives (-40 C, 1.62 V) and f_high = 2.540 GHz with fast transistors and high passives (105 C, 1.62 V), against the margin rows' 2.34 and 2.54 GHz. At the locked corners the shifts of the MIMs and the varactor partly cancel, and at these crossings they add up. The fixed MIM went from 14.5 to 14 um squares, and the bank unit (10.85 to 11.6 um) and the varactor (84 to 96 fingers, coupling MIMs 22.15 to 23.65 um) grew by 14% together to keep the overlap. The worst ends are now 2.318 and 2.584 GHz, and both crossings are corners of the sign-off.
+**Tuning window closed at the corner crossings.** The tune bench with two VTUNE points gave f_low = 2.348 GHz with slow transistors and low passives (-40 C, 1.62 V) and f_high = 2.540 GHz with fast transistors and high passives (105 C, 1.62 V), against the margin rows' 2.34 and 2.54 GHz. At the locked corners the shifts of the MIMs and the varactor partly cancel, and at these crossings they add up. The fixed MIM went from 14.5 to 14 um squares, and the bank unit (10.85 to 11.6 um) and the varactor (84 to 96 fingers, coupling MIMs 22.15 to 23.65 um) grew by 14% together to keep the overlap. The worst ends became 2.318 and 2.584 GHz on the schematic, and both crossings are corners of the sign-off.
 
-**Bias slower to settle than estimated.** A development run of the powerup bench with ISS_EN at 100 us found VBV still 38 mV (2.8%) from its settled value at tt. The estimate of about 18 us counted only the 22 pF on VBV, but VBB's decoupling and the varactor coupling and bank MIMs behind both nodes charge through the same divider, so the time constant is 29 us. ISS_EN in the bench now rises at 250 us, and the promised wait is 200 us against a worst settling time of 179 us.
+**Bias slower to settle than estimated.** A development run of the powerup bench with ISS_EN at 100 us found VBV still 38 mV (2.8%) from its settled value at tt. The estimate of about 18 us counted only the 22 pF on VBV, but VBB's decoupling and the varactor coupling and bank MIMs behind both nodes charge through the same divider, so the time constant is 29 us. ISS_EN in the bench now rises at 250 us, and the promised wait is 200 us against a worst settling time of 179 us on the schematic and 188 us on the extracted core (both at a crossing).
+
+**Buffer swing short at a crossing.** On the extracted core the buffer gave 351 mV with slow transistors and low passives at 105 C and 1.62 V, against the 360 mV margin, because low passives take about 7% off its res_high_po loads. The loads went from 195 to 217 ohm, which gives 370 mV there.
+
+## Layout
+
+**MIM contacts split under via4.** The first bank had via4 from the met5 tank straps over the via3 array of each MIM top plate. Magic read the stacked cuts as MIM contacts narrower than 0.32 um and flagged three of them. Each top plate now carries via3 on one half and via4 on the other.
+
+**Short fingers without li end cover.** The bank's control inverters (1 and 2 um fingers) failed li.5 in both decks, because the li stripe stopped 0.055 um past the last licon. The stripe now reaches 0.08 um past the end cuts, and the tap strips are 0.41 um tall so the tap covers its licons by 0.12 um.
+
+**Plate-bias lines too near the MIMs.** The bank's met3 lines that carry the plate bias under the lowest unit came within 1.2 um of its bottom plate and 1.34 um of its capm (capm.2b and Magic's capm.11). The units moved up by 1.5 um.
+
+**Tail switches far from a tap.** Magic's LU.2 rule flagged parts of the ISS_EN switch more than 15 um from a substrate tap. Tap strips now sit between the replica, the ISS_EN switch and the ISS_1_EN switch.
+
+**Wire loads in the core's schematic.** The first LVS of vco_core failed on the estimated wire loads, which are ideal capacitors. They left vco_core, and the extraction gives the wiring. The leads to the inductor and the buffer, which are not drawn, keep an estimate at the top level.
+
+**Window lowered by the drawn core.** The first tune run on the extracted core gave 2.075 to 2.503 GHz at tt in low-current mode, against 2.200 to 2.745 GHz on the same schematic without wire loads, so the band missed 2.52 GHz at every corner. The drawn core adds about 0.2 pF across the tank: the met5 tank planes over the leaves, the pair's and the varactor's own wiring, and about 0.1 fF/um2 that Magic counts between the met3 and met4 plates of every MIM, although the MIM model already holds that plate. The fixed MIM went from 14 to 12.3 um squares, which put the window back at 2.184 to 2.700 GHz at tt. Because that plate term is counted twice, the extracted frequencies are likely to read low by some megahertz, which the 20 MHz margin rows absorb.
+
+**Extracted core too slow to simulate.** Magic extracts every finger as its own device (477 instances against 42), and a tt tune run with two VTUNE points took 310 s of CPU against 25 s on the schematic. A script merges the fingers of each device back into one instance with every capacitor kept (`make merged`), and the same run takes 36 s. Both netlists give the same band edges within 0.4 MHz. The merged varactor keeps the schematic's single nf = 96 device, whose shared body resistance gives a Q of about 16 in depletion, where 96 separate fingers read 37 to 46, so the swing is the lower of the two (544.7 against 550.0 mV at tt, code 0).
+
+**Extraction fed its own output.** With `extracted` set in vco_core's configuration, `signoff extract` returned the merged netlist of the previous run instead of Magic's. The configuration takes the path from a variable, and `make merged` clears it with `-D merged=`.
+
+**Bank plates without names.** The bank's units 1 and 2 are identical, so the extraction cannot tell their plates apart and gives them coordinate names, and probes of them in the oxide and power-up benches failed. Both benches probe unit 0's plates, which stand for all three units.
+
+**Magic's number suffixes.** The finger merge first failed on `ps=1.6731k`. It now reads SPICE suffixes.
+
+**Range bench short of cycles.** The core's range bench at ss_hot found no 170th rising crossing in 80 ns at 2.09 GHz. It measures 100 cycles from the 50th.
 
 ## Netlists and benches
 
