@@ -3,10 +3,12 @@ Design review
 
 Before any circuit was designed, concrete cases were worked through the plan, from the
 specification and the locked limits alone, and each fault that a case could show was kept.
-A second pass over the plan later added one case (S1). Each finding below is stated in our own
-words, with the test or run that now checks it. Figures are from the schematic with estimated
-wire loads, from ``make check`` (``signoff run signoff/cievco24.toml``) on the design as
-committed with this table, except where the last column names another run.
+A second pass over the plan later added one case (S1). The first circuit was then read net by
+net and rerun (C1 to C4), and the plan for the drawn core was worked through the same way (P3
+to P5). Each finding below is stated in our own words, with the test or run that now checks
+it. Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit 777f5b8, whose
+whole-circuit benches simulate the extraction of the drawn vco_core with the buffer and the
+inductor on their schematics, except where the last column names another run or netlist.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +27,10 @@ committed with this table, except where the last column names another run.
      - The typical design tunes from 2.22 to 2.68 GHz, and the targets are set on simulated
        oscillation frequency with the inductor loss in.
      - Rows ``band_low_margin`` (at most 2.34 GHz) and ``band_high_margin`` (at least
-       2.54 GHz) at ss_cold, ss_hot, ff_cold and ff_hot in both modes, tune bench. Met:
-       f_low is at most 2.335 GHz (ff_cold, high-current mode) and f_high at least
-       2.550 GHz (ss_hot, low-current mode). The run on the extracted core is not done yet,
-       because the core is not drawn.
+       2.54 GHz) at ss_cold, ss_hot, ff_cold, ff_hot and the two kept crossings in both
+       modes, tune bench on the extracted core. Met: f_low is at most 2.297 GHz
+       (ss_passlow_cold_lowv, high-current mode) and f_high at least 2.588 GHz
+       (ff_passhigh_hot_lowv, low-current mode).
    * - R2
      - Band overlap fell below 30% at ss_cold. The bank grows 14% at cap high while the
        varactor span grows about 5%, and a low VBV put the C-V step so low that VTUNE 0.2 V
@@ -36,10 +38,11 @@ committed with this table, except where the last column names another run.
      - serious
      - The bank unit is about 0.55 of the varactor span, and VBV sets the step between about
        0.5 V (ss_cold) and 0.85 V (ff_hot) of VTUNE.
-     - C-V bench ``cv`` at all five corners, rows ``varactor_step_low`` (10% point at least
-       0.3 V) and ``varactor_step_high`` (90% point at most 1.5 V): 0.330 to 1.134 V, met.
-       Row ``overlap_margin`` (at least 35% at ss_cold, both modes): 38.8%, met. The lowest
-       overlap at any corner is 38.3% (ss_hot, high-current mode).
+     - C-V bench ``cv`` (vco_varactor schematic) at every corner, rows ``varactor_step_low``
+       (10% point at least 0.3 V) and ``varactor_step_high`` (90% point at most 1.5 V):
+       0.330 to 1.134 V, met. Row ``overlap_margin`` (at least 35% at ss_cold, both modes):
+       39.2%, met. The lowest overlap at any corner is 38.1% (ff_passhigh_hot_lowv,
+       high-current mode).
    * - R3
      - The tank swing budget assumed twice the swing that the tail can drive. For a
        current-limited pair the differential swing is (2/pi) I Rp, so at ss_hot in the lowest
@@ -47,10 +50,12 @@ committed with this table, except where the last column names another run.
      - major
      - Swing restated from (2/pi) I Rp, the buffer pair switches fully on 0.25 V, and the
        buffer is held to 360 mV at its two worst corners.
-     - Tune and start-up benches print the tank swing at codes 0 and 3 (low-current mode:
-       385 mV at ss_hot code 3 to 666 mV at ff_cold code 0). Row ``buffer_swing_margin``
-       at ss_hot and ff_hot, buffer bench at code 3 with VTUNE 0.2 V and code 0 with
-       VTUNE 1.6 V: 411 mV at ss_hot, met.
+     - Tune and start-up benches print the tank swing at codes 0 and 3 (smallest over VTUNE
+       in low-current mode: 343 mV at ff_passhigh_hot_lowv code 3 to 642 mV at
+       ss_passlow_cold_lowv code 0). Row ``buffer_swing_margin`` at ss_hot and ff_hot,
+       buffer bench at code 3 with VTUNE 0.2 V and code 0 with VTUNE 1.6 V: 412 mV at
+       ss_hot, met. The crossings give 370 mV at worst (ss_passlow_hot_lowv, Corner
+       crossings).
    * - R4
      - The phase-noise budget took the average VCO gain, but the inversion-mode step makes
        the peak gain 2 to 3 times larger, and the varactor bias noise enters as FM at that
@@ -59,7 +64,8 @@ committed with this table, except where the last column names another run.
      - 5 kohm gate resistors, VBV decoupled by 22 pF, FM terms at the peak gain, and phase
        noise taken at every VTUNE point.
      - Waits for the model, which is not built yet; listed as pending. The measured peak
-       gain (483 MHz/V at ff_cold) is larger than the review assumed, so this test matters.
+       gain (536 MHz/V at ss_passlow_cold_lowv) is larger than the review assumed, so this
+       test matters.
    * - R5
      - VBV collapsed in standby, so every wake-up overstressed the varactor and bank-switch
        oxides and started up to 150 MHz off frequency.
@@ -67,9 +73,9 @@ committed with this table, except where the last column names another run.
      - VBV and VBB come from the always-on divider in vco_bias (4.1 Mohm, 22 pF and 5.5 pF),
        which settles once at power-up.
      - Oxide bench from the ISS_EN edge to 300 ns, high-current mode, VTUNE 0 and VDD, at
-       every corner: varactor 1.921 V and bank switch 1.904 V at ff_cold, met. Start-up
-       bench: frequency error at 150 ns between -0.09 and -0.15 MHz at every corner. Standby
-       bench at ff_hot with the divider in: 0.88 uA, met.
+       every corner: varactor 1.887 V at ff_cold and bank switch 1.852 V at ff_hot, met.
+       Start-up bench: frequency error at 150 ns between -0.15 and -0.29 MHz at every
+       corner. Standby bench at ff_hot with the divider in: 0.88 uA, met.
    * - R6
      - The tail's series switch lowered the tail current by 8 to 11% at ss_hot, and the loop
        gain fell below 2.
@@ -77,9 +83,10 @@ committed with this table, except where the last column names another run.
      - A replica switch in the diode leg, and a 1 ohm (800 um) ISS_EN switch so one replica
        serves both modes.
      - Rows ``tail_current_low`` and ``tail_current_high`` (within 3% of 2 and 3 mA) at every
-       corner, current bench: 1.987 to 2.042 mA and 2.959 to 3.056 mA, met. The pair reaches
-       13.5 mS at ss_hot, not 15 mS, so the small-signal loop gain there is about 1.9; the
-       start-up bench at ss_hot, code 3, still settles in 10.8 ns.
+       corner, current bench: 1.981 to 2.047 mA and 2.957 to 3.057 mA, met. The pair reaches
+       13.4 mS at ss_hot (row ``pair_gm`` of vco_pair, extracted), not 15 mS, so the
+       small-signal loop gain there is about 1.9; the start-up bench at ss_hot, code 3,
+       still settles in 11.2 ns.
    * - R7
      - An initial condition on the tank nodes does not give a 1 mV imbalance, because the
        operating point drives current through the inductor halves and the tank rings down
@@ -89,14 +96,14 @@ committed with this table, except where the last column names another run.
        between 10 and 50 ps. The measurement reads it back and rejects anything outside 0.7
        to 1.4 mV.
      - pytest cases in tests/test_startup.py and tests/test_osc.py, including a 9 mV
-       imbalance that must be rejected. The start-up bench reads back 0.85 to 1.02 mV at
-       the five corners.
+       imbalance that must be rejected. The start-up bench reads back 0.84 to 0.98 mV at
+       the seven corners.
    * - R8
      - The 120 MHz/V VCO-gain stretch row is out of reach, and 0.2 V steps would under-read
        the gain of a step about 0.3 V wide.
      - minor
      - The tune bench resolves VTUNE to 0.05 V, and the row is kept as an unmet stretch row.
-     - Tune bench: peak gain 287 to 483 MHz/V over corners and modes. The 0.02 V cross-check
+     - Tune bench: peak gain 322 to 536 MHz/V over corners and modes. The 0.02 V cross-check
        sweep outside CI has not been run yet.
    * - S1
      - The core is never drawn as one cell, so the rows that the specification holds on the
@@ -105,15 +112,80 @@ committed with this table, except where the last column names another run.
      - serious
      - vco_core is to be drawn and extracted as one cell with its five leaves placed and
        routed, and the tune, mismatch and start-up rows run on that netlist.
-     - Not built yet; listed as pending. A development run of the tune bench (then at 10 ps
-       steps, which read about 0.15% low) with 20 fF more differential tank wiring than
-       estimated, at ss_cold and ss_hot in both modes, gave f_high 2.526 GHz at ss_hot against
-       2.546 GHz without it. That is still above 2.52 GHz, but by a few MHz only, so the case
-       holds for the plan.
+     - vco_core is drawn by layout/vco_core.py and passes DRC and LVS in its own
+       configuration, whose LVS also catches the planted BAND0 and BAND1 swap. Every
+       whole-circuit bench runs on its extraction: band_low, band_high, band_overlap,
+       band_overlap_mismatch (46.54 to 46.60%) and startup (12.4 ns at worst) are met. The
+       drawn core added about 0.2 pF across the tank, which took the band down by about
+       240 MHz until the fixed MIM was made smaller (Design failures, Layout).
+   * - C1
+     - The tuning window had no room left at the crossings of process, passives, supply and
+       temperature. With slow transistors and low passives (-40 C, 1.62 V) f_low was
+       2.348 GHz, and with fast transistors and high passives (105 C, 1.62 V) f_high was
+       2.540 GHz, against the 20 MHz margin rows.
+     - serious
+     - The bank unit (11.6 um) and the varactor (96 fingers, 23.65 um coupling MIMs) grew by
+       14% together, and the fixed MIM was sized again on the extracted core (12.3 um). Both
+       crossings are corners of the sign-off.
+     - Tune bench at the seven sign-off corners (above, under R1) and ``make crossings`` at
+       the other eleven on the extracted core (Corner crossings): f_low at most 2.297 GHz,
+       f_high at least 2.585 GHz and overlap at least 37.8% everywhere. The varactor oxide
+       peaks at 1.891 V (ss_passlow_hot_highv, crossings run).
+   * - C2
+     - Nothing showed how long VBV, VBB and the tail gate take to settle after VDD rises, so
+       the wait before ISS_EN was unknown.
+     - major
+     - A power-up bench ramps VDD and IREF in 10 us with ISS_EN low, and the README states a
+       wait of 200 us.
+     - Rows ``powerup_settle`` (at most 200 us) and ``powerup_oxide`` (at most 1.98 V during
+       the ramp) at every corner: 188 us at ff_passhigh_hot_lowv and 1.465 V, met. The
+       crossings give 188 us at worst (ff_passhigh_hot_highv).
+   * - C3
+     - A resistor in vco_tail only gave the IREF net a second pin name, VBIAS, and would have
+       been drawn as a device with no job.
+     - minor
+     - The resistor and the pin are gone, and cievco24 joins the buffer's bias to IREF.
+     - Tail bench before and after on the schematic: 31.353 kHz at tt both times, and the
+       tail currents agreed within 0.0001 mA at the five corners (development runs of the
+       tail and current benches). vco_tail's LVS matches the drawn cell.
+   * - C4
+     - The documents were silent on loop stability and bias start-up.
+     - minor
+     - The README (Operation) says that the macro has no feedback amplifier and no
+       self-biased block, with the reason, next to the oscillator's own start-up.
+     - Read in the README; the startup row covers the oscillator.
+   * - P3
+     - Magic extracts every finger as its own device, so the extracted core simulates about
+       ten times slower and CI would no longer fit 30 minutes.
+     - major
+     - ``make merged`` joins the fingers of each device back into one instance and keeps
+       every capacitor, and the sign-off simulates that netlist through ``extracted``.
+     - tt tune run with two VTUNE points, 80,080 points: 310 s of CPU on Magic's netlist,
+       35.9 s merged and 25.2 s on the schematic, with band edges within 0.4 MHz of Magic's.
+       ``.ci/run`` took 421 s of wall time on 8 cores.
+   * - P4
+     - The extracted core is flat, so probes of its inner nets through the top level of the
+       macro were left unresolved.
+     - major
+     - The oxide and power-up benches place the parts of cievco24 at their own top level,
+       where signoff rewrites the paths into vco_core. The plates of bank units 1 and 2
+       carry no name in the extraction, so unit 0's plates stand for all three.
+     - Oxide bench at every corner on the extracted core: 1.887 V varactor, 1.852 V bank
+       switch and 1.119 V pair oxide at worst, met.
+   * - P5
+     - The tank wiring carries about 20 mA peak, and its resistance is never simulated,
+       because the extraction holds capacitance only.
+     - major
+     - The tank nets are 43.9 um met5 planes. The layout script computes their resistance,
+       0.116 ohm a side from the pins to the far end of the column, and cievco24 puts it in
+       series with the inductor.
+     - Start-up and buffer benches at ss_hot, code 3, with the resistance in: 11.2 ns and
+       412 mV, met. The rebuilt check of the sign-off holds the committed resistance to the
+       one that the script gives.
 
 The same pass also worked through the tail low-pass corner, the enable kick, ISS_1_EN
 toggling, the TAIL headroom at 1.62 V, the supply current, standby leakage, the steady-state
 varactor oxide, the MIM area and the simulation count, and found them sound. Of these, the
-low-pass corner (24 to 41 kHz, tail bench), the supply current (5.79 mA at tt) and the
+low-pass corner (23 to 44 kHz, tail bench), the supply current (5.80 mA at tt) and the
 standby current are measured by benches in CI. The enable kick (below 2% of the tail current)
 was measured on a development bench of vco_tail alone and is not a CI row.

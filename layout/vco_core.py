@@ -21,12 +21,14 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 
 def nm(value):
@@ -161,28 +163,9 @@ def mim(canvas, x, y, side):
     return (x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2), bottom
 
 
-def ptap(canvas, x1, y1, x2, y2):
-    """Substrate tap strip on li."""
+def tap_strip(canvas, x1, y1, x2, y2, implant):
     canvas.box(TAP, x1, y1, x2, y2)
-    canvas.box(PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if x2 - x1 >= y2 - y1:
-        yc = (y1 + y2) / 2
-        for x in contacts(0.17, 0.17, x1, x2, 0.12):
-            canvas.box(LICON, x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
-    else:
-        xc = (x1 + x2) / 2
-        cut_column(canvas, LICON, 0.17, 0.17, xc, y1, y2, 0.12)
-    canvas.box(LI, x1, y1, x2, y2)
-
-
-def pfet(canvas, x0, y0, width, length, gates, contacted=None):
-    """nfet() on p+ diffusion; the caller draws the nwell and its ntap."""
-    return nfet(canvas, x0, y0, width, length, gates, contacted, implant=PSDM)
-
-def ntap(canvas, x1, y1, x2, y2):
-    """Nwell tap strip on li; the caller's nwell must enclose it by 0.18 um."""
-    canvas.box(TAP, x1, y1, x2, y2)
-    canvas.box(NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    canvas.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     if x2 - x1 >= y2 - y1:
         yc = (y1 + y2) / 2
         for x in contacts(0.17, 0.17, x1, x2, 0.12):
@@ -191,10 +174,20 @@ def ntap(canvas, x1, y1, x2, y2):
         cut_column(canvas, LICON, 0.17, 0.17, (x1 + x2) / 2, y1, y2, 0.12)
     canvas.box(LI, x1, y1, x2, y2)
 
-MET5 = (72, 20)
-VIA4 = (71, 44)
-LABELS[MET5] = (72, 5)
 
+def ptap(canvas, x1, y1, x2, y2):
+    """Substrate tap strip on li."""
+    tap_strip(canvas, x1, y1, x2, y2, PSDM)
+
+
+def ntap(canvas, x1, y1, x2, y2):
+    """Nwell tap strip on li; the caller's nwell must enclose it by 0.18 um."""
+    tap_strip(canvas, x1, y1, x2, y2, NSDM)
+
+
+def pfet(canvas, x0, y0, width, length, gates, contacted=None):
+    """nfet() on p+ diffusion; the caller draws the nwell and its ntap."""
+    return nfet(canvas, x0, y0, width, length, gates, contacted, implant=PSDM)
 
 def via4_array(canvas, x1, y1, x2, y2):
     """via4 cuts over a met4 and met5 overlap, with both enclosures kept."""
@@ -271,13 +264,13 @@ def nfet_row(canvas, x0, y0, width, length, regions, implant=NSDM):
     return spans, fingers
 
 
-def ptap_ring(canvas, x1, y1, x2, y2, width):
+def ptap_ring(canvas, x1, y1, x2, y2, width, margin=0.165):
     """ptap guard ring on li and met1, its outer edge on the given box."""
     for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
                 (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
         ptap(canvas, *box)
         canvas.box(MET1, *box)
-        cut_array(canvas, MCON, 0.17, 0.19, *box, 0.165)
+        cut_array(canvas, MCON, 0.17, 0.19, *box, margin)
 
 
 BOUNDARY = (235, 4)
@@ -668,7 +661,7 @@ def met1_to_met2(canvas, x, y):
 
 
 def bank_switch(canvas, yc, gate_side):
-    """Bank bank_switch on the axis; even regions are the P plate, odd the N plate."""
+    """Bank switch on the axis; even regions are the P plate, odd the N plate."""
     length = SWITCH_FINGERS * 0.15 + (SWITCH_FINGERS + 1) * 0.36
     x0 = -length / 2
     y0 = yc - SWITCH_FINGER / 2
@@ -723,7 +716,7 @@ def unit(canvas, yc, gate_side, bus):
             outer = (x + UNIT_SIDE / 2 + 0.6, top[1], top[2], top[3])
         plates.append(outer)
 
-        # bottom plate out to the bank_switch and to the bias resistor
+        # bottom plate out to the switch and to the bias resistor
         canvas.box(MET3, sign * (STACK_X + 0.4), yc - UNIT_SIDE / 2 - 0.2,
                    sign * (RES_RIGHT - 0.9), yc + UNIT_SIDE / 2 + 0.2)
 
@@ -806,7 +799,7 @@ def draw_control(layout):
     canvas.box(MET1, pad2 - 0.145, y + 3.555, stage1 + 0.145, y + 3.845)
     canvas.box(MET1, pad2 - 0.145, y + 1.6, pad2 + 0.145, y + 3.845)
 
-    # stage 2 drives the bank_switch gates and stage 3, on met2
+    # stage 2 drives the switch gates and stage 3, on met2
     li_to_met1(canvas, stage2, y + 1.6)
     met1_to_met2(canvas, stage2, y + 1.6)
     pad3 = CONTROL_XS[0] - 0.65
@@ -962,14 +955,6 @@ def tap(canvas, x1, y1, x2, y2):
     cut_array(canvas, MCON, 0.17, 0.19, x1, y1, x2, y2, 0.06)
 
 
-def tail_ring(canvas, x1, y1, x2, y2):
-    """Substrate tap tail_ring on li and met1, with its outer edge on the rectangle."""
-    tap(canvas, x1, y1, x2, y1 + TAIL_RING)
-    tap(canvas, x1, y2 - TAIL_RING, x2, y2)
-    tap(canvas, x1, y1 + TAIL_RING, x1 + TAIL_RING, y2 - TAIL_RING)
-    tap(canvas, x2 - TAIL_RING, y1 + TAIL_RING, x2, y2 - TAIL_RING)
-
-
 def mim_array(canvas, x0, y0, columns, rows, strap_y):
     """MIM units on one met3 bottom-plate sheet, top plates strapped down each column to strap_y."""
     for column in range(columns):
@@ -1020,8 +1005,8 @@ def tail_switch(canvas, x0, width, fingers, lower_odd):
 
 def draw_vco_tail(layout):
     canvas = Canvas(layout, "vco_tail")
-    tail_ring(canvas, *TRANSISTOR_RING)
-    tail_ring(canvas, *RES_RING)
+    ptap_ring(canvas, *TRANSISTOR_RING, TAIL_RING, margin=0.06)
+    ptap_ring(canvas, *RES_RING, TAIL_RING, margin=0.06)
 
     # replica, XS0 and XS1
     replica, replica_low, replica_up = tail_switch(canvas, REPLICA_X, REPLICA_W, 6, False)
@@ -1041,7 +1026,7 @@ def draw_vco_tail(layout):
         canvas.box(MET2, *pins[name])
         cut_array(canvas, VIA1, 0.15, 0.17, x - 0.5, SWITCH_Y - 0.8, x + 0.5, SWITCH_Y - 0.3, 0.085)
 
-    # VSS: replica and XS0 sources to the tail_ring and the met3 bus
+    # VSS: replica and XS0 sources to the ring and the met3 bus
     canvas.box(MET2, replica[1], replica_low[0], xs0[0], replica_low[1])
     ring_x1 = TRANSISTOR_RING[0]
     canvas.box(MET2, ring_x1, VSS_BUS[0], ring_x1 + 2.5, replica_low[1])
@@ -1081,7 +1066,7 @@ def draw_vco_tail(layout):
         # units left of the diode have their source on the left, the others are mirrored
         source, drain = (regions[0], regions[1]) if k <= centre else (regions[1], regions[0])
 
-        # dummies: both regions and the gate to the tail_ring on li
+        # dummies: both regions and the gate to the ring on li
         if kind == "x":
             outer = regions[0] if k < centre else regions[1]
             for xr in regions:
@@ -1154,7 +1139,7 @@ def draw_vco_tail(layout):
     canvas.box(MET3, TAIL_GATE_X[0], 3.0, TAIL_GATE_X[1], bus_y[1] + 2.5)
     canvas.box(MET4, XR2_X - 0.5, GATE_BUS[0], XR2_X + 0.5, foot_y[1])
 
-    # resistor tail_ring to the VSS bus
+    # resistor ring to the VSS bus
     via_stack(canvas, XR1_X + 0.6, RES_RING[1], XR2_X - 0.9, RES_RING[1] + TAIL_RING, MET3, MET1)
 
     # capacitors right of the resistors, gate bus below them
@@ -1163,14 +1148,14 @@ def draw_vco_tail(layout):
     canvas.box(MET3, right[0], VSS_BUS[0], mim_x + 1.8, mim_y)
     canvas.box(MET4, XR2_X - 0.5, GATE_BUS[0], mim_x + (columns - 1) * MIM_PITCH + 18.0, GATE_BUS[1])
 
-    # capacitors over the transistors, gate over the tail_ring from the channel
+    # capacitors over the transistors, gate over the ring from the channel
     left_x = LEFT_ARRAY[0]
     lead = (bus_y[1] + 1.5, bus_y[1] + 2.5)
     left = mim_array(canvas, *LEFT_ARRAY, lead[0])
     via_stack(canvas, TAIL_GATE_X[0], lead[0], TAIL_GATE_X[1], lead[1], MET4, MET3)
     canvas.box(MET4, left_x + 12.0, lead[0], TAIL_GATE_X[1], lead[1])
 
-    # left sheet down to the tail_ring's top strip
+    # left sheet down to the ring's top strip
     ring_top = TRANSISTOR_RING[3]
     drop = (left[2] - 5.7, left[2] - 1.7)
     canvas.box(MET3, drop[0], ring_top - TAIL_RING, drop[1], left[1])
@@ -1218,16 +1203,6 @@ BIAS_HEIGHT = 105.0
 BIAS_PIN = 2.0
 
 
-def bias_ring(canvas, x1, y1, x2, y2):
-    """Substrate tap bias_ring on li and met1, with its outer edge on the rectangle."""
-    strips = [(x1, y1, x2, y1 + BIAS_RING), (x1, y2 - BIAS_RING, x2, y2),
-              (x1, y1 + BIAS_RING, x1 + BIAS_RING, y2 - BIAS_RING), (x2 - BIAS_RING, y1 + BIAS_RING, x2, y2 - BIAS_RING)]
-    for strip in strips:
-        ptap(canvas, *strip)
-        canvas.box(MET1, *strip)
-        cut_array(canvas, MCON, 0.17, 0.19, *strip, 0.06)
-
-
 def draw_vco_bias(layout):
     canvas = Canvas(layout, "vco_bias")
 
@@ -1245,7 +1220,7 @@ def draw_vco_bias(layout):
     ring_box = (rpm[0] - BIAS_RING_GAP - BIAS_RING, rpm[1] - BIAS_RING_GAP - BIAS_RING,
                 rpm[2] + BIAS_RING_GAP + BIAS_RING, rpm[3] + BIAS_RING_GAP + BIAS_RING)
     canvas.box(PSDM, ring_box[0] - 0.125, ring_box[1] - 0.125, ring_box[2] + 0.125, ring_box[3] + 0.125)
-    bias_ring(canvas, *ring_box)
+    ptap_ring(canvas, *ring_box, BIAS_RING, margin=0.06)
 
     # series links: odd units turn at the top, even units at the bottom
     for unit in range(1, BIAS_UNITS):
@@ -1253,7 +1228,7 @@ def draw_vco_bias(layout):
         y1, y2 = top_y if unit % 2 else bottom_y
         canvas.box(LI, left - 0.175, y1, right + 0.175, y2)
 
-    # dummies and the last unit's foot to the bias_ring
+    # dummies and the last unit's foot to the ring
     for y1, y2 in (bottom_y, top_y):
         canvas.box(LI, ring_box[0], y1, columns[0] + 0.175, y2)
         canvas.box(LI, columns[-1] - 0.175, y1, ring_box[2], y2)
@@ -1311,7 +1286,7 @@ def draw_vco_bias(layout):
     via_stack(canvas, vbv_pin - BIAS_PIN / 2, VBV_BUS_Y, vbv_pin + BIAS_PIN / 2, VBV_BUS_Y + BIAS_BUS, MET4, MET3)
     via_stack(canvas, vbb_pin - BIAS_PIN / 2, VBB_BUS_Y, vbb_pin + BIAS_PIN / 2, VBB_BUS_Y + BIAS_BUS, MET4, MET3)
 
-    # VSS: sheet down to the bottom edge, and over met2 to the bias_ring
+    # VSS: sheet down to the bottom edge, and over met2 to the ring
     vss_x = MIM_X + 1.5
     canvas.box(MET3, vss_x - BIAS_PIN / 2 - 0.5, 0.0, vss_x + BIAS_PIN / 2 + 0.5, sheet[1])
     via_stack(canvas, vss_x - BIAS_PIN / 2, 1.0, vss_x + BIAS_PIN / 2, MIM_Y - 0.6, MET3, MET2)

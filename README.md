@@ -2,9 +2,9 @@
 
 cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the frequency synthesizer of a Bluetooth Low Energy microcontroller, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). An all-NMOS cross-coupled pair drives a tank made of a 3 nH centre-tapped inductor, two AC-coupled inversion-mode varactors, a fixed MIM and a 2-bit switched MIM bank that gives four overlapping sub-bands. A CML buffer drives the divide-by-two stage that follows.
 
-The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (24 to 41 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 11 ns at the worst corner, on frequency.
+The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 12 ns at the worst corner, on frequency.
 
-The design is a first cut on transistors. Every block is a hand-written SPICE subcircuit, and nothing is drawn yet.
+The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_core, by one klayout.db script, and every bench of the whole circuit simulates its extraction. The buffer and the inductor, which stay outside the drawn core, are simulated on their schematics. Every block is a hand-written SPICE subcircuit.
 
 ```
                           VDD (centre tap)
@@ -16,7 +16,7 @@ The design is a first cut on transistors. Every block is a hand-written SPICE su
               +---+-------------+-------------+------+----> vco_buffer --> OUTP, OUTN
               |   |             |             |      |       (CML, 200 fF each)
               | vco_varactor  vco_bank      vco_pair |           ^      ^
-              |   ^ VTUNE       ^ BAND1:0     | TAIL |           | VBB  | VBIAS
+              |   ^ VTUNE       ^ BAND1:0     | TAIL |           | VBB  | IREF
               |   | VBV         | VBB         |      |           |      |
               |  vco_bias ------+-------------|------------------+      |
               |                           vco_tail ---------------------+
@@ -28,17 +28,38 @@ The design is a first cut on transistors. Every block is a hand-written SPICE su
 
 | cell | contents |
 |---|---|
-| cievco24 | top level: vco_core, tank_inductor, vco_buffer |
-| vco_core | the five core leaves below, with estimated wire loads on the nets between them |
+| cievco24 | top level: vco_core, tank_inductor, vco_buffer, the tank route resistance and estimated leads |
+| vco_core | the five core leaves below, drawn and extracted as one cell |
 | vco_pair | cross-coupled nfet_01v8 pair, 2 x 120/0.15 um in 5 um fingers, with dummies |
-| vco_varactor | two nfet_01v8 inversion-mode varactors (336/0.35 um), 2 pF coupling MIMs, 5 kohm res_high_po gate bias |
-| vco_bank | fixed MIM, two-bit switched MIM bank (bit 1 is two units of bit 0), switch bias through res_high_po, control inverters |
+| vco_varactor | two nfet_01v8 inversion-mode varactors (384/0.35 um), 2.2 pF coupling MIMs, 5 kohm res_high_po gate bias |
+| vco_bank | fixed MIM (2 x 12.3 um squares), two-bit switched MIM bank (bit 1 is two units of bit 0, 11.6 um squares), switch bias through res_high_po, control inverters |
 | vco_tail | reference diode with replica switch, 251 kohm and 20 pF low-pass, 8-unit and 4-unit tail devices, ISS_EN and ISS_1_EN switches |
-| vco_bias | always-on 4.1 Mohm res_high_po divider: VBV = 0.74 VDD (22 pF), VBB = 0.72 VDD (5.5 pF) |
-| vco_buffer | AC-coupled CML pair with 195 ohm res_high_po loads, 12-unit tail mirrored from VBIAS, ISS_EN switch |
+| vco_bias | always-on divider of 50 identical res_high_po units (4.4 Mohm): VBV = 0.74 VDD (22 pF), VBB = 0.72 VDD (5.5 pF) |
+| vco_buffer | AC-coupled CML pair with 217 ohm res_high_po loads, 12-unit tail mirrored from IREF, ISS_EN switch |
 | tank_inductor | two 1.5 nH halves with 2.3 ohm each (Q = 10 at 2.44 GHz); a lumped model that stays outside the drawn core |
 
-vco_core is to be drawn and extracted as one cell, with its five leaves placed and routed, and the tune, mismatch and start-up rows are then run on that extracted netlist. Until then they are judged on the schematic with estimated wire loads.
+## Layout
+
+![vco_core](doc/vco_core.png)
+
+vco_core is 436.8 x 200.7 um (87,666 um2). The tank leaves stand in one column on the tank's axis, the varactors at the top edge where the inductor lands, the pair below them and the bank at the bottom. The tail unit is on the left and the bias divider on the right, and the supplies run in a strip along the bottom edge, where every other port is. TANKP and TANKN are met5 planes, 43.9 um wide, over each half of the column, with via4 down to each leaf's tank pads. The layout script computes their resistance from the drawn planes, 0.116 ohm a side from the pins to the far end of the column, and writes it to cells/tank_route.spice. The top level puts it in series with the inductor, because the extraction holds capacitance only.
+
+| cell | size (um) | matching | extracted devices | wiring (fF) |
+|---|---|---|---|---|
+| vco_pair | 38.8 x 14.2 | drains A B B A on one diffusion, the cell a half turn of itself with TANKP and TANKN exchanged, end dummies, guard ring | 50 | 107 |
+| vco_varactor | 57.7 x 75.8 | P and N halves and their coupling MIMs mirrored about the axis, every gate finger contacted at both ends | 198 | 390 |
+| vco_bank | 85.7 x 86.7 | three identical units, each symmetric about the axis, bit 1's two units either side of bit 0 | 68 | 307 |
+| vco_tail | 123.0 x 134.5 | unit row dummy A A B A A B D B A A B A A dummy (A the 2 mA device, B the 1 mA device, D the reference), all centroids on D; eleven identical MIM units | 94 | 1,301 |
+| vco_bias | 212.0 x 105.0 | 50 identical resistor units in one array with a dummy at each end, 15 identical MIM units | 67 | 1,327 |
+| vco_core | 436.8 x 200.7 | the above, one VSS that taps the substrate | 477 | 3,897 |
+
+Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about nine times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (139 elements). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
+
+## Operation
+
+After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the divider charges VBV and VBB and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 12 ns of ISS_EN rising, on frequency.
+
+The macro has no feedback amplifier and no self-biased block. The tail mirrors the external IREF, and the varactor and bank biases come from a passive divider, so there is no loop whose stability or bias start-up needs showing. The only start-up is the oscillator's own, which the startup row holds at every corner.
 
 ## Ports
 
@@ -60,46 +81,63 @@ vco_core is to be drawn and extracted as one cell, with its five leaves placed a
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, none from a model or an extracted layout. They were made by `make check`, that is `signoff run signoff/cievco24.toml`, on this design in a fresh clone. Tune rows give the worse of the two modes at each corner. A row with a single corner in its limit runs at that corner only.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 777f5b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). No figure comes from a model. Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| typical_coverage (%) | at least 100, at tt | 100 | | | | |
-| band_low (GHz) | at most 2.36 | 2.220 | 2.117 | 2.117 | 2.335 | 2.331 |
-| band_high (GHz) | at least 2.52 | 2.676 | 2.554 | 2.550 | 2.803 | 2.790 |
-| band_overlap (%) | at least 30 | 45.9 | 38.8 | 38.3 | 51.4 | 50.6 |
-| band_overlap_mismatch (%), 10 samples | at least 30, at tt | 46.03 to 46.07 | | | | |
-| startup (ns) | at most 150 | 7.8 | 7.7 | 10.8 | 5.9 | 8.5 |
-| buffer_swing (mV) | at least 300 | 475 | 486 | 411 | 459 | 436 |
-| phase_noise (dBc/Hz) | at most -106 | not built | | | | |
-| supply_current (mA) | at most 12, at tt | 5.79 | | | | |
-| standby_current (uA) | at most 2, at ff_hot | | | | | 0.88 |
-| varactor_oxide (V) | at most 1.98 | 1.776 | 1.623 | 1.619 | 1.921 | 1.914 |
-| tail_filter (kHz) | at most 100 | 31.4 | 26.1 | 24.3 | 41.3 | 38.3 |
-| model_agreement (%) | at most 1 | not built | | | | |
-| phase_noise_typical (dBc/Hz), stretch | at most -114, at tt | not built | | | | |
-| vco_gain (MHz/V), stretch | at most 120 | 408 | 446 | 331 | 483 | 371 |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
+|---|---|---|---|---|---|---|---|---|
+| typical_coverage (%), extracted core | at least 100, at tt | 100 |  |  |  |  |  |  |
+| band_low (GHz), extracted core | at most 2.36 | 2.191 | 2.104 | 2.103 | 2.287 | 2.281 | 2.296 | 2.094 |
+| band_high (GHz), extracted core | at least 2.52 | 2.699 | 2.601 | 2.595 | 2.803 | 2.787 | 2.806 | 2.588 |
+| band_overlap (%), extracted core | at least 30 | 46.6 | 39.2 | 38.6 | 52.4 | 51.4 | 49.4 | 38.1 |
+| band_overlap_mismatch (%), 10 samples, extracted core | at least 30, at tt | 46.54 to 46.60 |  |  |  |  |  |  |
+| startup (ns), extracted core | at most 150 | 8.0 | 7.8 | 11.2 | 6.1 | 9.0 | 6.8 | 12.4 |
+| buffer_swing (mV), extracted core and buffer schematic | at least 300 | 488 | 499 | 412 | 485 | 442 | 426 | 425 |
+| phase_noise (dBc/Hz), model | at most -106 | not built | | | | | | |
+| supply_current (mA), extracted core and buffer schematic | at most 12, at tt | 5.80 |  |  |  |  |  |  |
+| standby_current (uA), extracted core and buffer schematic | at most 2, at ff_hot |  |  |  |  | 0.88 |  |  |
+| varactor_oxide (V), extracted core | at most 1.98 | 1.729 | 1.572 | 1.568 | 1.887 | 1.886 | 1.607 | 1.569 |
+| tail_filter (kHz), vco_tail schematic | at most 100 | 31.4 | 26.1 | 24.3 | 41.3 | 38.3 | 44.2 | 22.7 |
+| model_agreement (%), model | at most 1 | not built | | | | | | |
+| phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | not built | | | | | | |
+| vco_gain (MHz/V), stretch, extracted core | at most 120 | 456 | 501 | 379 | 533 | 408 | 536 | 375 |
 
-The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only.
+The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 64 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 68 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv).
 
 The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE. The model rows wait for the model. signoff/pending lists both, together with everything else not built yet.
 
-The project adds rows of its own for the design review's tests. All are met on the schematic.
+The project adds rows of its own for the design review's tests, from the same run. All are met.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| band_low_margin (GHz) | at most 2.34 at the extreme corners | 2.335 | ff_cold, high-current mode |
-| band_high_margin (GHz) | at least 2.54 at the extreme corners | 2.550 | ss_hot, low-current mode |
-| overlap_margin (%) | at least 35 at ss_cold | 38.8 | ss_cold, high-current mode |
-| varactor_step_low (V) | 10% point of the C-V step at least 0.3 | 0.330 | ss_cold |
-| varactor_step_high (V) | 90% point at most 1.5 | 1.134 | ff_hot |
-| buffer_swing_margin (mV) | at least 360 at ss_hot and ff_hot | 411 | ss_hot |
-| tail_current_low (mA) | 1.94 to 2.06 | 1.987 to 2.042 | ss_hot, ff_hot |
-| tail_current_high (mA) | 2.91 to 3.09 | 2.959 to 3.056 | ss_hot, ff_cold |
-| switch_oxide (V) | at most 1.98 | 1.904 | ff_cold |
-| pair_oxide (V) | at most 1.98 | 1.125 | ff_hot |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
+|---|---|---|---|---|---|---|---|---|
+| band_low_margin (GHz), extracted core | at most 2.34 |  | 2.104 | 2.103 | 2.287 | 2.281 | 2.296 |  |
+| band_high_margin (GHz), extracted core | at least 2.54 |  | 2.601 | 2.595 | 2.803 | 2.787 |  | 2.588 |
+| overlap_margin (%), extracted core | at least 35 at ss_cold |  | 39.2 |  |  |  |  |  |
+| varactor_step_low (V), vco_varactor schematic | 10% point of the C-V step at least 0.3 | 0.447 | 0.330 | 0.330 | 0.574 | 0.561 | 0.335 | 0.353 |
+| varactor_step_high (V), vco_varactor schematic | 90% point at most 1.5 | 0.901 | 0.687 | 0.877 | 0.943 | 1.134 | 0.690 | 0.902 |
+| buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 412 |  | 442 |  |  |
+| tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.014 | 1.992 | 1.981 | 2.047 | 2.040 | 1.995 | 1.989 |
+| tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.011 | 2.983 | 2.957 | 3.057 | 3.043 | 2.990 | 2.962 |
+| switch_oxide (V), extracted core | at most 1.98 | 1.698 | 1.540 | 1.542 | 1.852 | 1.852 | 1.582 | 1.542 |
+| pair_oxide (V), extracted core | at most 1.98 | 1.074 | 1.077 | 1.057 | 1.092 | 1.103 | 1.119 | 1.011 |
+| powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 138 | 163 | 176 | 107 | 115 | 100 | 188 |
+| powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.332 | 1.205 | 1.199 | 1.465 | 1.465 | 1.199 | 1.198 |
 
-Other figures that the benches print, from the same run: the tank swing in low-current mode is 385 mV (ss_hot, code 3) to 665 mV (ff_cold, code 0) peak differential, and in high-current mode 597 to 986 mV. The supply current is 4.75 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.85 to 1.02 mV, and its frequency error at 150 ns is within 0.16 MHz of the final frequency at every corner.
+Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 343 mV (ff_passhigh_hot_lowv, code 3) to 642 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 543 to 962 mV in high-current mode. The supply current is 4.76 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.29 MHz of the final frequency at every corner.
+
+### Drawn cells
+
+Each drawn cell has a configuration of its own in signoff/, which runs Magic's and KLayout's DRC, netgen LVS, the extraction and one row on that cell alone, at tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives low). Every one ended in SIGNOFF PASS in the run above, with zero DRC errors and an LVS match. The figures are from each cell's extraction.
+
+| configuration | row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| vco_pair | pair_gm, one device at 1 mA (mS) | at least 13 | 15.54 | 13.39 | 19.74 |
+| vco_varactor | varactor_span, 0.2 to 1.6 V at 2.44 GHz with the bias (fF) | at least 190 | 217.9 | 220.7 | 208.9 |
+| vco_bank | bank_bit_ratio, bit 1 step over bit 0 step | 1.98 to 2.02 | 1.996 | 1.997 | 1.996 |
+| vco_tail | tail_filter (kHz) | at most 100 | 30.0 | 23.3 | 39.2 |
+| vco_bias | vbv_ratio and vbb_ratio | 0.735 to 0.745, 0.715 to 0.725 | 0.740, 0.720 | 0.740, 0.720 | 0.740, 0.720 |
+| vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.699, 2.184 | 2.594, 2.096 | 2.808, 2.283 |
+
+vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants a tail filter resistor drawn a tenth as long in the schematic, which tail_filter catches.
 
 ## Benches
 
@@ -113,19 +151,24 @@ Other figures that the benches print, from the same run: the tank swing in low-c
 | oxide | high-current mode, code 0, from the ISS_EN edge to 300 ns, VTUNE at 0 and at VDD | vox_max_v, vsw_max_v, vpair_max_v |
 | tail | AC from IREF to the tail gates | corner_khz |
 | cv | vco_varactor with vco_bias, small-signal C and Q at 2.44 GHz over VTUNE | step10_v, step90_v, span |
+| powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB and the tail gate to 1%, oxide during the ramp |
+| range (vco_core) | the drawn core with the inductor and the buffer, code 0 at VTUNE 1.6 V and code 3 at 0.2 V | f_top_ghz, f_bottom_ghz |
+| pair_gm, varactor_cv, bank_cap, tail, bias_ratio | each drawn leaf alone, in its own configuration | gm, C-V span, capacitance and Q of each code, filter corner, divider ratios |
 
-Benches drive BAND, ISS_1_EN (1 kohm), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune and start-up decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
+The oxide and powerup benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND, ISS_1_EN (1 kohm), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune and start-up decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
 
 ## Use
 
 `make typ` simulates the whole circuit at tt in both modes and prints frequency against VTUNE for each band code, with the swing and supply current at each point and the tail currents.
 
+`make layout` draws the five leaves and vco_core into build/gds/ with layout/vco_core.py, renders doc/vco_core.png and copies the tank route resistance to cells/tank_route.spice (both are written by the script, and the sign-off checks that the committed resistance is the one that the script gives). `make merged` draws the GDS, extracts vco_core through signoff and merges its fingers. `make extract` then runs each drawn cell's configuration.
+
 `make check` runs the pytest cases, then `signoff run` on each configuration in signoff/, and prints signoff/pending. This is what CI runs.
 
-`make corners` and `make mc` run every bench at every corner, and the tune bench's mismatch run, outside the sign-off.
+`make corners` and `make mc` run every bench at every corner, and the tune bench's mismatch run, outside the sign-off. `make crossings` runs each block's shortest bench at the eleven crossings that are not sign-off corners, and the Corner crossings document records them.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice and the SKY130 PDK under PDK_ROOT. signoff simulates each bench at each corner and holds every figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Magic, netgen, KLayout and its Python module, and the SKY130 PDK under PDK_ROOT. signoff simulates each bench at each corner and holds every figure to the locked limits, and for each drawn cell it runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Cost
 
-One time point of the whole circuit costs 0.30 ms of CPU time (a tt tune run at 10 ps steps, 150,480 points in 44.5 s on one thread). `make check` runs 125 transients of about 4.7 million time points in all, plus ten AC runs, and took 180 s of wall time on 8 cores, with `.ci/run` on a fresh clone.
+One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). `make check` runs about 180 transients of about 6.6 million time points in all, plus the AC runs, and took 421 s of wall time on 8 cores, with `.ci/run` on a fresh clone.
