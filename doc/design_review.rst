@@ -103,8 +103,11 @@ inductor on their schematics, except where the last column names another run or 
        the gain of a step about 0.3 V wide.
      - minor
      - The tune bench resolves VTUNE to 0.05 V, and the row is kept as an unmet stretch row.
-     - Tune bench: peak gain 322 to 536 MHz/V over corners and modes. The 0.02 V cross-check
-       sweep outside CI has not been run yet.
+     - Tune bench: peak gain 322 to 536 MHz/V over corners and modes. A 0.02 V sweep at
+       ff_hot outside CI (``signoff sim signoff/cievco24.toml tune --corner ff_hot --samples 0
+       --at vtune_points=71 --at iss1_en=0,1``, extracted core) gives 408.6 and 337.3 MHz/V in
+       low- and high-current mode, against 407.8 and 338.2 MHz/V in the sign-off run, so the
+       two agree within 0.3%.
    * - S1
      - The core is never drawn as one cell, so the rows that the specification holds on the
        extracted core would rest on estimated wiring between the leaves, and a wiring error

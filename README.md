@@ -171,4 +171,4 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 
 ## Cost
 
-One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). `make check` runs about 180 transients of about 6.6 million time points in all, plus the AC runs, and took 421 s of wall time on 8 cores, with `.ci/run` on a fresh clone.
+One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). `make check` runs about 170 transients of about 6.6 million time points in all, plus the AC runs, and took 421 s of wall time on 8 cores, with `.ci/run` on a fresh clone.
