@@ -2,8 +2,9 @@
 .subckt vco_bank TANKP TANKN BAND0 BAND1 VBB VDD VSS
 
 * fixed capacitance, two halves turned opposite ways so each tank node sees one bottom plate
-* 14 um squares, 0.81 pF in all: smaller than the first 14.5 um, so the highest band clears
-* 2.57 GHz with fast transistors and high passives, room for the drawn tank wiring
+* 12.3 um squares, 0.63 pF in all: the drawn core adds about 0.2 pF across the tank, so the
+* fixed MIM gives that back and the highest band clears 2.54 GHz with fast transistors and
+* high passives
 XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
