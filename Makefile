@@ -37,7 +37,7 @@ layout:
 	$(PYTHON) layout/vco_core.py build/gds doc/vco_core.png
 	cp build/gds/tank_route.spice cells/tank_route.spice
 
-# Magic gives every finger its own device, which simulates about nine times slower, so the
+# Magic gives every finger its own device, which simulates about twelve times slower, so the
 # benches run a copy with the fingers merged back and every capacitor kept.
 merged: gds
 	signoff extract -D merged= signoff/vco_core.toml vco_core

@@ -159,7 +159,7 @@ inductor on their schematics, except where the last column names another run or 
      - Read in the README; the startup row covers the oscillator.
    * - P3
      - Magic extracts every finger as its own device, so the extracted core simulates about
-       ten times slower and CI would no longer fit 30 minutes.
+       twelve times slower and CI would no longer fit 30 minutes.
      - major
      - ``make merged`` joins the fingers of each device back into one instance and keeps
        every capacitor, and the sign-off simulates that netlist through ``extracted``.

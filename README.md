@@ -53,7 +53,7 @@ vco_core is 436.8 x 200.7 um (87,666 um2). The tank leaves stand in one column o
 | vco_bias | 212.0 x 105.0 | 50 identical resistor units in one array with a dummy at each end, 15 identical MIM units | 67 | 1,327 |
 | vco_core | 436.8 x 200.7 | the above, one VSS that taps the substrate | 477 | 3,897 |
 
-Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about nine times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (139 elements). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
+Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about twelve times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (139 elements). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
 
 ## Operation
 
