@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 TYP := build/typ/spec
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 
-.PHONY: typ corners crossings mc layout gds merged extract test check clean
+.PHONY: typ corners crossings mc model datasheet layout gds merged extract test check clean
 
 typ: merged
 	signoff sim $(CONFIG) tune current --corner tt --samples 0 -j $(JOBS) --out build/typ
@@ -29,6 +29,16 @@ crossings: merged
 
 mc: merged
 	signoff sim $(CONFIG) tune --corner tt -j $(JOBS) --out build/mc
+
+# The model bench simulates its blocks and the whole circuit at every corner, then prints the
+# tuning table, the agreement with the transistors and the phase-noise contributors.
+model: merged
+	signoff sim $(CONFIG) model --samples 0 -j $(JOBS) --out build/model
+	$(PYTHON) -m vcomodel.report build/model/spec/model
+
+# from the last sign-off run, which make check leaves in build/signoff/cievco24
+datasheet:
+	$(PYTHON) -m vcomodel.datasheet build/signoff/cievco24 doc
 
 gds:
 	$(PYTHON) layout/vco_core.py build/gds

@@ -4,8 +4,8 @@ Design review
 Before any circuit was designed, concrete cases were worked through the plan, from the
 specification and the locked limits alone, and each fault that a case could show was kept.
 A second pass over the plan later added one case (S1). The first circuit was then read net by
-net and rerun (C1 to C4), and the plan for the drawn core was worked through the same way (P3
-to P5). Each finding below is stated in our own words, with the test or run that now checks
+net and rerun (C1 to C4), and the plans for the drawn core and the model were worked through
+the same way (P1 to P5). Each finding below is stated in our own words, with the test or run that now checks
 it. Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit 777f5b8, whose
 whole-circuit benches simulate the extraction of the drawn vco_core with the buffer and the
 inductor on their schematics, except where the last column names another run or netlist.
@@ -63,9 +63,11 @@ inductor on their schematics, except where the last column names another run or 
      - major
      - 5 kohm gate resistors, VBV decoupled by 22 pF, FM terms at the peak gain, and phase
        noise taken at every VTUNE point.
-     - Waits for the model, which is not built yet; listed as pending. The measured peak
-       gain (536 MHz/V at ss_passlow_cold_lowv) is larger than the review assumed, so this
-       test matters.
+     - Row ``phase_noise_margin`` (model bench, high-current mode, worst over every code and
+       VTUNE point of the 0.1 V grid with the peak-gain point added, at most -109 dBc/Hz) at
+       every corner: -112.6 dBc/Hz at worst (ff_cold, code 0, VTUNE 0.8 V), met. The varactor
+       gates' term, with the divider's noise in the .noise of the gate nodes, is -117.7 to
+       -118.5 dBc/Hz at the worst point of each corner.
    * - R5
      - VBV collapsed in standby, so every wake-up overstressed the varactor and bank-switch
        oxides and started up to 150 MHz off frequency.
@@ -157,6 +159,34 @@ inductor on their schematics, except where the last column names another run or 
      - The README (Operation) says that the macro has no feedback amplifier and no
        self-biased block, with the reason, next to the oscillator's own start-up.
      - Read in the README; the startup row covers the oscillator.
+   * - P1
+     - The model had no source for the pair's large-signal capacitance. Taken at the operating
+       point, the pair reads about 142 fF where it acts as about 101 fF under the tank's own
+       swing, so the model landed 1.7 to 1.8% low and 1% agreement would have needed a fit.
+     - serious
+     - The model bench drives the pair with its tail unit, the bank, the varactor and the
+       buffer input with a tank sinusoid at the amplitude and frequency that the whole
+       circuit's transient shows, and takes each block's capacitance and loss from the
+       fundamental of its current. The wiring comes from the extracted netlist. Nothing is
+       fitted to the frequencies that the model is compared with.
+     - Row ``pair_small_drive`` (a 2 mV drive against the pair's small-signal value, at most
+       1%): 0.078 to 0.080% at every corner, met. Under the swing the pair reads 104 fF at tt,
+       code 0, VTUNE 0.7 V, high-current mode, against 158 fF at its operating point. Row ``model_agreement``:
+       the largest error over 24 points a corner is 0.17 to 0.32%, met.
+   * - P2
+     - Flicker counted inside the noise factor would fail the phase-noise row by about 7 dB,
+       because the pair's drain noise at 1 MHz is about 110 times its white level.
+     - serious
+     - The noise factor holds white noise only, the pair's near the carrier and the tail's near
+       twice the carrier. Every low-frequency source enters as frequency modulation, its
+       sensitivity from small perturbations of the whole circuit in transient times its
+       .noise density at the offset. The pair's flicker is referred to the gate, because a
+       current across an off device would count noise that the device does not make.
+     - The model's tests check each equation on a known answer (an ideal tank, a noise factor
+       of 1, an FM tone, the tail mixing). The model bench perturbs with two sizes at the
+       peak-gain point: the pair's gate offset reads -28.5 and -28.7 MHz/V and VBV -308.2 and
+       -308.3 MHz/V at tt, code 0. The VBV sensitivity that the model derives from the
+       varactor drive is within 4.5% of the transient's at every corner.
    * - P3
      - Magic extracts every finger as its own device, so the extracted core simulates about
        twelve times slower and CI would no longer fit 30 minutes.

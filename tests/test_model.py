@@ -1,0 +1,336 @@
+import copy
+import math
+import os
+
+import numpy as np
+import pytest
+
+from vcomodel import fourier, model, netlist, noise, tank
+
+BOLTZMANN = 1.380649e-23
+
+
+# tank
+
+def test_lossless_tank_resonates_at_one_over_root_lc():
+    inductance, capacitance = 3e-9, 1.4e-12
+    expected = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    assert tank.oscillation_frequency(inductance, 0.0, capacitance) == pytest.approx(expected, rel=1e-12)
+
+
+def test_series_loss_frequency_makes_the_admittance_real():
+    inductance, resistance, capacitance = 3e-9, 4.8, 1.4e-12
+    frequency = tank.oscillation_frequency(inductance, resistance, capacitance)
+    omega = 2 * math.pi * frequency
+    admittance = 1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance
+    assert abs(admittance.imag) < 1e-9 * abs(admittance.real) * 1e3
+    lossless = tank.oscillation_frequency(inductance, 0.0, capacitance)
+    assert frequency < lossless
+    assert frequency / lossless == pytest.approx(math.sqrt(1 - resistance ** 2 * capacitance / inductance))
+
+
+def test_inductor_conductance_is_series_loss_over_reactance_squared():
+    inductance, resistance, frequency = 3e-9, 0.5, 2.4e9
+    reactance = 2 * math.pi * frequency * inductance
+    assert tank.inductor_conductance(inductance, resistance, frequency) == pytest.approx(
+        resistance / reactance ** 2, rel=3e-4)
+
+
+def test_frequency_falls_with_capacitance():
+    slope = tank.frequency_slope(3e-9, 0.0, 1.4e-12)
+    frequency = tank.oscillation_frequency(3e-9, 0.0, 1.4e-12)
+    assert slope == pytest.approx(-frequency / (2 * 1.4e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("inductance, resistance, capacitance", [
+    (0.0, 1.0, 1e-12), (3e-9, 1.0, -1e-12), (3e-9, 1e3, 1e-12)])
+def test_tank_that_cannot_resonate_fails(inductance, resistance, capacitance):
+    with pytest.raises(tank.TankError):
+        tank.oscillation_frequency(inductance, resistance, capacitance)
+
+
+# phase noise
+
+def test_thermal_line_with_unit_noise_factor_is_leeson():
+    temperature, conductance, capacitance, amplitude, offset = 300.0, 1 / 500, 1.5e-12, 0.8, 1e6
+    carrier = 2.4e9
+    quality = 2 * math.pi * carrier * capacitance / conductance
+    power = amplitude ** 2 * conductance / 2
+    leeson = 2 * BOLTZMANN * temperature / power * (carrier / (2 * quality * offset)) ** 2
+    assert noise.thermal(temperature, conductance, capacitance, amplitude, 1.0, offset) == \
+        pytest.approx(leeson, rel=1e-12)
+    assert noise.thermal(temperature, conductance, capacitance, amplitude, 2.0, offset) == \
+        pytest.approx(2 * leeson, rel=1e-12)
+    # 20 dB a decade
+    ratio = noise.thermal(temperature, conductance, capacitance, amplitude, 1.0, 1e5) / leeson
+    assert ratio == pytest.approx(100.0)
+
+
+def test_pair_noise_factor_is_gamma_when_the_pair_switches_hard():
+    gamma, current, conductance = 1.3, 3e-3, 1 / 450
+    amplitude = 2 * current / (math.pi * conductance)
+    assert noise.pair_noise_factor(gamma, current, amplitude, conductance) == pytest.approx(gamma)
+
+
+def test_tail_factor_matches_a_tail_tone_mixed_by_the_switching_pair():
+    # a tone at 2 f0 + fm on the tail current, switched to either side of the tank
+    carrier, offset, tone = 1.0, 1 / 64, 1e-3
+    samples = 2 ** 16
+    time = np.arange(samples) * (64 / carrier) / samples
+    switching = np.sign(np.cos(2 * math.pi * carrier * time))
+    current = tone * np.cos(2 * math.pi * (2 * carrier + offset) * time) * switching / 2
+    spectrum = np.fft.rfft(current) * 2 / samples
+    step = carrier / 64
+    upper = spectrum[int(round((carrier + offset) / step))]
+    lower = spectrum[int(round((carrier - offset) / step))]
+    # the phase part of two correlated sidebands of a cosine carrier is c+ - c-
+    phase = abs(upper.real - lower.real)
+    assert phase / tone == pytest.approx(4 / (3 * math.pi), rel=1e-2)
+    temperature, conductance, density = 300.0, 1 / 450, 1e-22
+    factor = noise.tail_noise_factor(temperature, density, conductance)
+    assert factor * 4 * BOLTZMANN * temperature * conductance == pytest.approx(
+        (phase / tone) ** 2 * density, rel=2e-2)
+
+
+def test_fm_tone_gives_the_sideband_of_its_modulation_index():
+    carrier, offset, sensitivity, level = 1.0, 1 / 128, 2e-4, 0.7
+    samples = 2 ** 17
+    time = np.arange(samples) * (1024 / carrier) / samples
+    # a tone of rms level in one hertz has the density level^2 and peak level * sqrt(2)
+    deviation = sensitivity * level * math.sqrt(2)
+    phase = deviation / offset * np.sin(2 * math.pi * offset * time)
+    spectrum = np.abs(np.fft.rfft(np.cos(2 * math.pi * carrier * time + phase)))
+    step = 1 / (1024 / carrier)
+    sideband = spectrum[int(round((carrier + offset) / step))]
+    centre = spectrum[int(round(carrier / step))]
+    assert noise.modulation(sensitivity, level ** 2, offset) == pytest.approx(
+        (sideband / centre) ** 2, rel=1e-3)
+
+
+def test_dbc_refuses_nothing():
+    assert noise.dbc(1e-11) == pytest.approx(-110.0)
+    with pytest.raises(ValueError):
+        noise.dbc(0.0)
+
+
+# Fourier
+
+def uneven(stop, step):
+    time, now, index = [], 0.0, 0
+    while now <= stop:
+        time.append(now)
+        index += 1
+        now += step * (0.7 + 0.3 * math.sin(index * 0.37) ** 2)
+    return np.array(time)
+
+
+def test_phasor_of_a_known_sinusoid():
+    frequency = 2.4e9
+    time = uneven(20 / frequency, 1 / frequency / 80)
+    value = 0.5 * np.cos(2 * math.pi * frequency * time + 0.3) + 0.1
+    got = fourier.phasor(time, value, frequency, 8)
+    assert abs(got) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(got) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_admittance_of_a_capacitor_and_a_conductor():
+    frequency, capacitance, conductance = 2.4e9, 150e-15, -2e-3
+    omega = 2 * math.pi * frequency
+    time = uneven(20 / frequency, 1 / frequency / 80)
+    voltage = 0.4 * np.sin(omega * time)
+    current = conductance * voltage + capacitance * 0.4 * omega * np.cos(omega * time)
+    admittance = fourier.admittance(time, voltage, current, frequency, 8)
+    assert admittance.imag / omega == pytest.approx(capacitance, rel=2e-3)
+    assert admittance.real == pytest.approx(conductance, rel=2e-3)
+
+
+@pytest.mark.parametrize("cycles, step", [(30, 80), (4, 8)])
+def test_phasor_refuses_a_short_or_coarse_record(cycles, step):
+    frequency = 2.4e9
+    time = uneven(20 / frequency, 1 / frequency / step)
+    with pytest.raises(fourier.FourierError):
+        fourier.phasor(time, np.cos(2 * math.pi * frequency * time), frequency, cycles)
+
+
+# netlist
+
+CORE = os.path.join(os.path.dirname(__file__), "cases", "model_core.spice")
+TOP = """.subckt cievco24 VDD VSS IREF VTUNE BAND1 BAND0 ISS_EN ISS_1_EN OUTP OUTN
+XCORE TANKP TANKN VTUNE BAND0 BAND1 IREF ISS_EN ISS_1_EN VBB VDD VSS vco_core
+XIND INDP INDN VDD tank_inductor
+RROUTEP TANKP INDP {tank_route}
+RROUTEN TANKN INDN {tank_route}
+CWLP INDP VSS 5f
+CWBP TANKP VSS 7f
+.ends cievco24
+"""
+INDUCTOR = """.subckt tank_inductor TANKP TANKN CT
+LP TANKP nlossp 1.5n
+RP nlossp CT 2.3
+LN TANKN nlossn 1.5n
+RN nlossn CT 2.3
+.ends tank_inductor
+"""
+
+
+def core_text():
+    with open(CORE) as handle:
+        return handle.read()
+
+
+def test_core_splits_into_its_blocks():
+    core = netlist.read_core(core_text())
+    names = {block: sorted(element.name for element in elements)
+             for block, elements in core.blocks.items()}
+    assert names["varactor"] == ["C3", "C4", "XMVN", "XMVP", "XRN", "XRP", "XVCN", "XVCP"]
+    assert names["bank"] == ["C5", "XCF", "XSW", "XUN", "XUP"]
+    assert names["pair"] == ["C6", "XMN", "XMP", "XTAIL"]
+    assert "XDIV" in names["bias"]
+    # 10 fF across, 20 fF on TANKP and 12 fF on TANKN to static nets
+    assert core.wiring_capacitance() == pytest.approx(10e-15 + (20e-15 + 12e-15) / 4)
+    assert netlist.varactor_gates(core) == ["xvar_gp", "xvar_gn"]
+
+
+def test_block_subcircuit_ties_foreign_nets_to_ground():
+    core = netlist.read_core(core_text())
+    text = core.subckt("varactor", "mdl_varactor")
+    assert text.startswith(".subckt mdl_varactor TANKP TANKN VTUNE vbv VSS")
+    # the capacitor from a varactor gate to a bank node lands on VSS
+    assert "C4 xvar_gn VSS 1f" in text
+
+
+def test_moving_the_pair_gate_touches_one_device():
+    text = core_text()
+    moved = netlist.move_pair_gate(text, "TANKP", "mdl_gate")
+    changed = [(old, new) for old, new in zip(text.splitlines(), moved.splitlines()) if old != new]
+    assert len(changed) == 1
+    assert changed[0][1].split()[:4] == ["XMP", "TANKP", "mdl_gate", "tail"]
+
+
+def test_top_gives_inductor_route_and_leads():
+    top = netlist.read_top(TOP, INDUCTOR, ".param tank_route=0.116\n")
+    assert top.inductance == pytest.approx(3e-9)
+    assert top.series_resistance == pytest.approx(4.6 + 0.232)
+    assert top.lead_capacitance == pytest.approx(12e-15 / 4)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".ends vco_core", ""),
+    lambda text: text.replace("l=0.15", "l=0.1x5", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMN")),
+    lambda text: text.replace("vco_core", "vco_other"),
+    lambda text: text.replace("XSW net_1 xbank_g0 net_2", "XSW net_1 xbank_g0 xvar_gn"),
+])
+def test_garbled_core_fails(change):
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_core(change(core_text()))
+
+
+def test_top_without_route_parameter_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_top(TOP, INDUCTOR, "* nothing\n")
+
+
+# the model
+
+def synthetic_inputs():
+    """A tank whose blocks add up to known capacitances, and flat noise."""
+    grid = [0.2, 0.7, 0.9, 1.6]
+    frequency = np.logspace(3, 10, 71).tolist()
+    noise_record = {"vtune": 0.7, "frequency": frequency}
+    for name, level in (("pair", 1e-11), ("tail", 2e-11), ("gates", 1e-9), ("gates_diff", 1e-9),
+                        ("vbv", 1e-9), ("vbb", 1e-9)):
+        noise_record[name] = [level] * len(frequency)
+    modes = {}
+    for mode in model.MODES:
+        codes = {}
+        for code in model.CODES:
+            bank = 100e-15 * int(code)
+            points = [{"vtune": vtune, "frequency": 2.4e9, "amplitude": 0.8,
+                       "pair": [100e-15, -3e-3], "bank": [bank, 1e-4], "buffer": [50e-15, 1e-4]}
+                      for vtune in (0.2, 0.7, 1.6)]
+            varactor = [{"vtune": vtune, "c": 900e-15 - 200e-15 * vtune, "g": 2e-4,
+                         "c_shift": 900e-15 - 200e-15 * (vtune - 0.01)} for vtune in grid]
+            record = {"points": points, "varactor": varactor}
+            record["sensitivity"] = {kind: [[0.2, 0.01, 1e7], [1.6, 0.01, 1e7]]
+                                     for kind in ("tail", "gate", "vbb")}
+            codes[code] = record
+        modes[mode] = {"codes": codes, "tail_current": 3e-3, "pair_lf_g": -8e-3,
+                       "pair_op": [140e-15, -8e-3], "pair_small": [140e-15, -8e-3]}
+    return {"corner": "test", "temperature": 27.0, "inductance": 3e-9, "series_resistance": 0.0,
+            "wiring_capacitance": 50e-15, "grid": grid, "gate_shift": 0.01, "modes": modes,
+            "noise": noise_record}
+
+
+def set_frequencies_to_the_model(inputs):
+    for mode in model.MODES:
+        for code in model.CODES:
+            for point in inputs["modes"][mode]["codes"][code]["points"]:
+                total = (900e-15 - 200e-15 * point["vtune"]) + 50e-15 + 100e-15 \
+                    + 100e-15 * int(code) + 50e-15
+                point["frequency"] = 1 / (2 * math.pi * math.sqrt(3e-9 * total))
+    return inputs
+
+
+def test_model_frequency_is_the_sum_of_the_block_capacitances():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    results = model.build(inputs)
+    assert results["f_error_max_pct"] < 1e-9
+    row = results["curves"]["1"]["2"][0]
+    assert row["capacitance"] == pytest.approx(860e-15 + 50e-15 + 100e-15 + 200e-15 + 50e-15)
+    # the varactor loses 200 fF a volt, so the gain is positive and the frequency rises
+    assert row["kvco"] > 0
+
+
+def test_model_error_is_signed_and_its_worst_is_taken_in_both_orders():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    inputs["modes"]["0"]["codes"]["1"]["points"][0]["frequency"] *= 1.02
+    inputs["modes"]["1"]["codes"]["3"]["points"][2]["frequency"] *= 0.99
+    first = model.build(copy.deepcopy(inputs))
+    assert first["f_error_max_pct"] == pytest.approx(100 * (1 / 1.02 - 1) * -1, rel=1e-6)
+    inputs["modes"]["0"]["codes"]["1"]["points"][0]["frequency"] /= 1.02
+    inputs["modes"]["1"]["codes"]["3"]["points"][2]["frequency"] *= 1.02 / 0.99
+    second = model.build(inputs)
+    assert second["f_error_max_pct"] == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
+
+
+def test_worst_phase_noise_is_found_in_either_code_order():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    inputs["modes"]["1"]["codes"]["2"]["sensitivity"]["tail"] = [[0.2, 0.01, 1e11],
+                                                                [1.6, 0.01, 1e11]]
+    first = model.build(copy.deepcopy(inputs))
+    assert first["worst"]["code"] == 2
+    codes = inputs["modes"]["1"]["codes"]
+    codes["1"]["sensitivity"], codes["2"]["sensitivity"] = \
+        codes["2"]["sensitivity"], codes["1"]["sensitivity"]
+    second = model.build(inputs)
+    assert second["worst"]["code"] == 1
+    assert second["pn_1mhz_dbc"] == pytest.approx(first["pn_1mhz_dbc"], abs=0.5)
+
+
+def test_fm_sources_add_to_the_thermal_line():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    results = model.build(inputs)
+    parts = results["worst"]["parts"]
+    total = 10 * math.log10(sum(10 ** (value / 10) for value in parts.values()))
+    assert results["pn_1mhz_dbc"] == pytest.approx(total, abs=1e-9)
+    # a tail sensitivity of 1e7 Hz/A on 2e-11 A/sqrt(Hz) at 1 MHz
+    assert parts["tail_fm"] == pytest.approx(10 * math.log10((1e7 * 2e-11) ** 2 / 2e12), abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda inputs: inputs.pop("noise"),
+    lambda inputs: inputs["noise"].__setitem__("tail", [float("nan")] * 71),
+    lambda inputs: inputs["noise"].__setitem__("pair", [1e-11] * 70),
+    lambda inputs: inputs.__setitem__("inductance", -3e-9),
+    lambda inputs: inputs["modes"]["1"]["codes"].pop("3"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["0"]["varactor"].pop(1),
+    lambda inputs: inputs["modes"]["0"]["codes"]["2"]["points"][0].pop("bank"),
+    lambda inputs: inputs["modes"]["1"].__setitem__("pair_lf_g", 4e-3),
+    lambda inputs: inputs.__setitem__("grid", [0.2, 0.1]),
+])
+def test_garbled_or_missing_inputs_fail(damage):
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    damage(inputs)
+    with pytest.raises(model.ModelError):
+        model.build(inputs)

@@ -1,0 +1,392 @@
+"""doc/datasheet.md and its plots, from a sign-off run of cievco24 and its model bench."""
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .model import CONTRIBUTORS  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_passlow_cold_lowv",
+           "ff_passhigh_hot_lowv"]
+EXTREMES = ["ss_hot", "ff_cold"]
+COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+
+
+class DatasheetError(Exception):
+    """A run that lacks a figure the datasheet needs."""
+
+
+class Run:
+    """What one sign-off run of cievco24 left in its folder."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        report = os.path.join(folder, "report.json")
+        values = os.path.join(folder, "spec", "values.csv")
+        for path in (report, values):
+            if not os.path.isfile(path):
+                raise DatasheetError(f"{path}: no such file; run make check first")
+        with open(report) as handle:
+            self.report = json.load(handle)
+        self.date = datetime.datetime.fromtimestamp(os.path.getmtime(report),
+                                                    datetime.timezone.utc)
+        self.rows = {}
+        with open(values) as handle:
+            for row in csv.DictReader(handle):
+                self.rows.setdefault(row["row"], []).append(row)
+        self.models = {}
+        for corner in CORNERS:
+            path = os.path.join(folder, "spec", "model", corner)
+            results = {}
+            for name in ("inputs", "model"):
+                file = os.path.join(path, name + ".json")
+                if not os.path.isfile(file):
+                    raise DatasheetError(f"{file}: no such file")
+                with open(file) as handle:
+                    results[name] = json.load(handle)
+            self.models[corner] = results
+
+    def row(self, name, corner, at=None):
+        """A row's value at a corner, with at a parameter text such as iss1_en=1."""
+        for entry in self.rows.get(name, []):
+            where = entry["where"]
+            if where == corner or (at and where.startswith(corner) and at in where):
+                return float(entry["value"]), entry["netlist"]
+        raise DatasheetError(f"row {name} has no value at {corner} {at or ''}")
+
+    def printed(self, bench, corner, name):
+        """A figure that a bench printed in its run log."""
+        folder = os.path.join(self.folder, "spec", bench)
+        runs = sorted(entry for entry in os.listdir(folder) if entry.startswith(corner))
+        for run in runs:
+            if run != corner and not run.startswith(corner + "_iss") and run != corner:
+                continue
+            with open(os.path.join(folder, run, "run.log")) as handle:
+                for line in handle:
+                    match = re.match(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", line)
+                    if match:
+                        return float(match.group(1))
+        raise DatasheetError(f"{bench} printed no {name} at {corner}")
+
+
+def commit(folder):
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as problem:
+        raise DatasheetError(f"no commit for {folder}: {problem}") from None
+    return result.stdout.strip()
+
+
+def tuning_plot(run, path):
+    corners = ["tt"] + EXTREMES
+    figure, axes = plt.subplots(1, len(corners), figsize=(9, 3), sharey=True, dpi=80)
+    for axis, corner in zip(axes, corners):
+        model = run.models[corner]["model"]
+        for mode, style in (("1", "-"), ("0", "--")):
+            for code, colour in zip(sorted(model["curves"][mode]), COLOURS):
+                rows = model["curves"][mode][code]
+                axis.plot([row["vtune"] for row in rows],
+                          [row["frequency"] / 1e9 for row in rows], style, color=colour,
+                          label=f"code {code}" if mode == "1" else None, linewidth=1)
+        for point in model["agreement"]:
+            axis.plot(point["vtune"], point["transistors"] / 1e9, "o", markersize=3,
+                      color=COLOURS[point["code"]], markerfacecolor="none")
+        axis.axhspan(2.36, 2.52, color="0.9", zorder=0)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("VTUNE (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("frequency (GHz)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def gain_plot(run, worst, path):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 2.8), sharey=True, dpi=80)
+    for axis, corner in zip(axes, ["tt", worst]):
+        model = run.models[corner]["model"]
+        for mode, style in (("1", "-"), ("0", "--")):
+            for code, colour in zip(sorted(model["curves"][mode]), COLOURS):
+                rows = model["curves"][mode][code]
+                axis.plot([row["vtune"] for row in rows], [row["kvco"] / 1e6 for row in rows],
+                          style, color=colour, linewidth=1,
+                          label=f"code {code}" if mode == "1" else None)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("VTUNE (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VCO gain (MHz/V)", fontsize=8)
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def noise_plot(run, worst, path):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), sharey=True, dpi=80)
+    for axis, corner in zip(axes, ["tt", worst]):
+        model = run.models[corner]["model"]
+        spectrum = model["spectrum"]
+        offsets = spectrum["offset"]
+        axis.semilogx(offsets, spectrum["total"], "k", linewidth=1.5, label="total")
+        for name, values in spectrum["parts"].items():
+            axis.semilogx(offsets, values, linewidth=0.8, label=CONTRIBUTORS[name])
+        where = model["worst"]
+        axis.set_title(f"{corner}, code {where['code']}, VTUNE {where['vtune']:.2f} V",
+                       fontsize=9)
+        axis.set_xlabel("offset (Hz)", fontsize=8)
+        axis.set_ylim(-170, -50)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("L(f) (dBc/Hz)", fontsize=8)
+    axes[1].legend(fontsize=5, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def pushing(inputs, code):
+    """DC pushing and what reaches 1 MHz, at the peak-gain point, in Hz/V."""
+    table = inputs["modes"]["1"]["codes"][code]["sensitivity"]
+    supply = max(table["vdd"], key=lambda entry: abs(entry[1]))[2]
+    vbv = max(table["vbv"], key=lambda entry: abs(entry[1]))[2]
+    gain = inputs["supply_to_vbv"]
+    low, at_offset = gain["gain"][0], None
+    for frequency, value in zip(gain["frequency"], gain["gain"]):
+        if frequency <= 1.0001e6:
+            at_offset = value
+    if at_offset is None:
+        raise DatasheetError("the supply-to-VBV transfer stops short of 1 MHz")
+    direct = supply - vbv * low
+    return supply, direct + vbv * at_offset, low, at_offset
+
+
+def drift(run, cold, hot):
+    """Frequency change with temperature at fixed VTUNE and code, ppm/K, transistors."""
+    cold_points = run.models[cold]["model"]["agreement"]
+    hot_points = run.models[hot]["model"]["agreement"]
+    span = run.models[hot]["inputs"]["temperature"] - run.models[cold]["inputs"]["temperature"]
+    values = []
+    for first, second in zip(cold_points, hot_points):
+        if (first["mode"], first["code"]) != (second["mode"], second["code"]):
+            raise DatasheetError("the two corners' points differ")
+        if abs(first["vtune"] - second["vtune"]) > 1e-9:
+            continue
+        mean = (first["transistors"] + second["transistors"]) / 2
+        values.append((second["transistors"] - first["transistors"]) / mean / span * 1e6)
+    if not values:
+        raise DatasheetError(f"{cold} and {hot} share no VTUNE point")
+    return min(values), max(values)
+
+
+def write(run, folder, out):
+    revision = commit(folder)
+    date = run.date.strftime("%Y-%m-%d")
+    source = f"sign-off run of commit {revision} ({date})"
+    figures = {"tuning": "datasheet_tuning.png", "gain": "datasheet_gain.png",
+               "noise": "datasheet_phase_noise.png"}
+    worst = max(CORNERS, key=lambda corner: run.models[corner]["model"]["pn_1mhz_dbc"])
+    tuning_plot(run, os.path.join(out, figures["tuning"]))
+    gain_plot(run, worst, os.path.join(out, figures["gain"]))
+    noise_plot(run, worst, os.path.join(out, figures["noise"]))
+
+    lines = [f"*Generated by `make datasheet` (vcomodel/datasheet.py) from the {source}, "
+             "`signoff run signoff/cievco24.toml` in `make check`, and the model bench of that "
+             "run; edit the generator, not this file.*", ""]
+    lines += INTRO
+    lines += ["## Tuning", "",
+              f"![tuning curves](datasheet_tuning.png)", "",
+              "Lines are the model's tuning curves, solid in high-current and dashed in "
+              "low-current mode, and the circles are the whole circuit's transients on the "
+              "extracted core at VTUNE 0.2 V, the peak-gain point and 1.6 V, both from the "
+              f"model bench of the {source}. The grey band is 2.36 to 2.52 GHz.", "",
+              "| corner | lowest band bottom (GHz) | highest band top (GHz) | smallest overlap (%) "
+              "| model error, largest (%) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        low = max(run.row("band_low", corner, "iss1_en=0")[0], run.row("band_low", corner, "iss1_en=1")[0])
+        high = min(run.row("band_high", corner, "iss1_en=0")[0], run.row("band_high", corner, "iss1_en=1")[0])
+        overlap = min(run.row("band_overlap", corner, "iss1_en=0")[0],
+                      run.row("band_overlap", corner, "iss1_en=1")[0])
+        error = run.models[corner]["model"]["f_error_max_pct"]
+        lines.append(f"| {corner} | {low:.3f} | {high:.3f} | {overlap:.1f} | {error:.2f} |")
+    lines += ["", "Band edges and overlap are the worse of the two modes from the tune bench on "
+              "the extracted core (transistors); the error is the model's largest over 24 points "
+              f"against the transients. All from the {source}.", ""]
+
+    lines += ["## VCO gain", "", "![VCO gain](datasheet_gain.png)", "",
+              "The gain is the slope of the model's tuning curve on a 0.1 V grid with the peak-gain "
+              f"point added, at tt and at {worst}, where the phase noise is worst ({source}). "
+              "The inversion-mode step packs each band's span into about 0.5 V of VTUNE, so the "
+              "gain peaks near the step and falls to a few tens of MHz/V at the ends.", "",
+              "| corner | peak gain, high-current (MHz/V, model) | peak gain, tune bench "
+              "(MHz/V, extracted core) |", "|---|---|---|"]
+    for corner in CORNERS:
+        model = run.models[corner]["model"]["curves"]
+        peak = max(row["kvco"] for rows in model["1"].values() for row in rows) / 1e6
+        bench = max(run.row("vco_gain", corner, "iss1_en=0")[0], run.row("vco_gain", corner, "iss1_en=1")[0])
+        lines.append(f"| {corner} | {peak:.0f} | {bench:.0f} |")
+    lines.append("")
+
+    lines += ["## Phase noise", "", "![phase noise](datasheet_phase_noise.png)", ""]
+    lines += NOISE_BASIS
+    lines += ["| corner | worst at 1 MHz (dBc/Hz) | code | VTUNE (V) | largest contributor |",
+              "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        model = run.models[corner]["model"]
+        where = model["worst"]
+        name, value = max(where["parts"].items(), key=lambda item: item[1])
+        lines.append(f"| {corner} | {model['pn_1mhz_dbc']:.1f} | {where['code']} | "
+                     f"{where['vtune']:.2f} | {CONTRIBUTORS[name]}, {value:.1f} |")
+    lines += ["", f"All from the model, in the model bench of the {source}, high-current mode, "
+              "worst over every code and VTUNE point of the grid.", ""]
+
+    lines += ["## Swing, currents and start-up", "",
+              "| corner | buffer swing, low-current (mV) | start-up to 90% (ns) | standby (uA) "
+              "| tank swing, high-current (mV, peak differential) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        swing = run.row("buffer_swing", corner)[0]
+        start = run.row("startup", corner)[0]
+        standby = run.printed("standby", corner, "idd_off_ua")
+        tank = min(point["amplitude"] for code in run.models[corner]["inputs"]["modes"]["1"]["codes"].values()
+                   for point in code["points"]) * 1e3
+        lines.append(f"| {corner} | {swing:.0f} | {start:.1f} | {standby:.2f} | {tank:.0f} |")
+    low_current = run.printed("current", "tt", "idd_low_ma")
+    high_current = run.printed("current", "tt", "idd_high_ma")
+    lines += ["", f"Supply current at tt is {low_current:.2f} mA in low-current and "
+              f"{high_current:.2f} mA in high-current mode, buffer included, with the bench "
+              "reference of 250 uA. Swing, start-up and currents come from the buffer, startup, "
+              "current and standby benches on the extracted core (transistors), and the tank "
+              "swing is the smallest over the model bench's transients, all in the "
+              f"{source}. The standby figure is the whole macro with ISS_EN low and the "
+              "reference running.", ""]
+
+    lines += ["## Frequency pushing and drift", "",
+              "| code | DC pushing at tt (MHz/V) | pushing at 1 MHz at tt (MHz/V) |", "|---|---|---|"]
+    inputs = run.models["tt"]["inputs"]
+    for code in sorted(inputs["modes"]["1"]["codes"]):
+        dc, offset, low, at_offset = pushing(inputs, code)
+        lines.append(f"| {code} | {dc / 1e6:.0f} | {offset / 1e6:.0f} |")
+    lines += ["", "Pushing is taken at the peak-gain VTUNE in high-current mode from whole-circuit "
+              "transients with VDD raised by 10 and 30 mV. Most of it arrives through VBV, which "
+              f"follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at 1 MHz behind "
+              "its 22 pF decoupling, so a supply ripple at 1 MHz reaches the frequency through "
+              f"the direct paths alone. Transistors on the extracted core, {source}.", ""]
+    ss = drift(run, "ss_cold", "ss_hot")
+    ff = drift(run, "ff_cold", "ff_hot")
+    lines += [f"At fixed VTUNE and code, the frequency moves by {ss[0]:.0f} to {ss[1]:.0f} ppm/K "
+              f"between ss_cold and ss_hot (1.62 V) and by {ff[0]:.0f} to {ff[1]:.0f} ppm/K between "
+              "ff_cold and ff_hot (1.98 V), over the model bench's transient points (transistors, "
+              f"extracted core, {source}). The synthesizer's loop and band search take this up.",
+              ""]
+
+    lines += ["## Power-up", ""]
+    settle = max(run.row("powerup_settle", corner)[0] for corner in CORNERS)
+    lines += [f"After VDD and IREF ramp up in 10 us, VBV, VBB and the tail gate settle within 1% "
+              f"in at most {settle:.0f} us over the corners (power-up bench, schematic of the bias "
+              f"and tail inside the extracted core's netlist, {source}). Hold ISS_EN low for "
+              "200 us after power-up. The bias then stays settled in standby.", ""]
+
+    lines += ["## VTUNE input", ""]
+    caps = [run.models[corner]["inputs"]["vtune_capacitance"] * 1e12 for corner in CORNERS]
+    lines += [f"VTUNE loads the loop filter with {min(caps):.2f} to {max(caps):.2f} pF over the "
+              "corners, the two varactors' channels at the operating point with the tank held, "
+              f"at 1 MHz (model bench's .ac on the extracted core, {source}). It draws no DC "
+              "current.", ""]
+
+    area = run.report.get("figures", {}).get("vco_core.area_um2")
+    lines += ["## Layout", "", "![vco_core layout](vco_core.png)", ""]
+    if area is None:
+        raise DatasheetError("the report holds no vco_core.area_um2")
+    lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 (436.8 x 200.7 um, from the "
+              f"{source}). The inductor and the buffer are placed beside it.", ""]
+    lines += LIMITS
+
+    with open(os.path.join(out, "datasheet.md"), "w") as handle:
+        handle.write("\n".join(lines))
+
+
+INTRO = [
+    "# cievco24 datasheet", "",
+    "cievco24 is a 2.4 GHz LC VCO hard macro for the synthesizer of a Bluetooth Low Energy "
+    "radio, on SKY130 at 1.62 to 1.98 V and -40 to 105 C. A cross-coupled NMOS pair drives "
+    "a 3 nH tank tuned by AC-coupled inversion-mode varactors (VTUNE) and a 2-bit MIM bank "
+    "(BAND1:0), and a CML buffer drives the divider. The tail current comes from a unit whose "
+    "filtered gate stays settled in standby, so the oscillator starts within nanoseconds of "
+    "ISS_EN.", "",
+    "```",
+    "                VDD (centre tap)",
+    "                     |",
+    "        +----[tank_inductor 3 nH]----+",
+    "      TANKP                        TANKN",
+    "        +--- vco_core: pair, varactors, bank, tail unit, bias ---+",
+    "        |      ^ VTUNE   ^ BAND1:0   ^ IREF ISS_EN ISS_1_EN     |",
+    "        +------------------ vco_buffer -------------------------+--> OUTP, OUTN",
+    "```", "",
+    "## Pins and modes", "",
+    "| pin | direction | function |", "|---|---|---|",
+    "| VDD, VSS | supply | 1.62 to 1.98 V; VDD is the inductor centre tap |",
+    "| IREF | current input | 250 uA into the pin, running in standby too |",
+    "| VTUNE | input | fine tuning, 0.2 to 1.6 V in use, 0 to VDD tolerated |",
+    "| BAND1, BAND0 | CMOS input | sub-band code, 0 the highest band and 3 the lowest |",
+    "| ISS_EN | CMOS input | high runs the core and the buffer |",
+    "| ISS_1_EN | CMOS input | high adds the 1 mA tail branch (high-current mode) |",
+    "| OUTP, OUTN | CML output | buffer outputs, 200 fF load each |", "",
+    "| ISS_EN | ISS_1_EN | mode | tail |", "|---|---|---|---|",
+    "| 0 | any | standby | off |", "| 1 | 0 | low-current | 2 mA |",
+    "| 1 | 1 | high-current | 3 mA |", "",
+]
+
+NOISE_BASIS = [
+    "The phase noise is an estimate from .noise, because ngspice has no periodic noise "
+    "analysis and its devices are silent in transient. The model bench runs .noise on the "
+    "extracted core at its operating point with the tank nodes held, and reads the pair's "
+    "differential and the tail's common current and the varactor gate and bias node voltages. "
+    "White noise enters Leeson's equation through a noise factor: the pair's noise near the "
+    "carrier at the zero crossings, 2 gamma I / (pi V0 G), and the tail's near twice the "
+    "carrier, 16 / (9 pi^2) S / (4 kT G). Every low-frequency source enters as frequency "
+    "modulation, L = s^2 S / (2 fm^2), where s is the frequency's sensitivity from small "
+    "perturbations of the whole circuit in transient (tail current, a gate offset on one pair "
+    "device, VBB) or, for the varactor gates, from the varactor driven at the tank's swing. "
+    "The tank's swing and frequency come from the whole circuit's transients. The supply is "
+    "taken as quiet; the pushing table gives what its noise would add.", "",
+]
+
+LIMITS = [
+    "## Basis of the figures", "",
+    "Every figure above comes from one sign-off run and says whether it is the model's or "
+    "the transistors' on the extracted core. The buffer and the inductor are schematics in "
+    "every run, and the inductor is a lumped model with a Q of 10. The extraction holds "
+    "capacitance only, and the met5 tank routes' resistance is computed by the layout script. "
+    "The model's phase noise is not checked against a periodic noise analysis, which this "
+    "flow lacks. The VCO gain stretch row of the specification (120 MHz/V) is not met.", "",
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the sign-off run's folder, build/signoff/cievco24")
+    parser.add_argument("out", help="folder for datasheet.md and its plots")
+    args = parser.parse_args(argv)
+    try:
+        write(Run(args.run), os.path.dirname(os.path.abspath(args.run)), args.out)
+    except (DatasheetError, OSError, KeyError, ValueError) as problem:
+        print(f"datasheet failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,259 @@
+"""Tuning curves and phase noise of cievco24 from its block simulations at one corner."""
+
+import math
+
+import numpy as np
+
+from . import noise, tank
+
+OFFSET = 1e6
+SPECTRUM = np.logspace(4, 7, 31)
+MODES = ("0", "1")
+CODES = ("0", "1", "2", "3")
+BLOCKS = ("pair", "bank", "buffer")
+
+CONTRIBUTORS = {
+    "tank": "tank loss, thermal",
+    "pair_white": "pair, white noise at the zero crossings",
+    "tail_2f0": "tail current near twice the carrier",
+    "tail_fm": "tail current, low frequency, as FM",
+    "pair_flicker_fm": "pair flicker, as FM",
+    "gates_fm": "varactor gates, 5 kohm and VBV divider, as FM",
+    "vbb_fm": "VBB divider, as FM",
+}
+
+
+class ModelError(Exception):
+    """Inputs that are missing, garbled or out of reach of the model."""
+
+
+def need(record, key, where):
+    if not isinstance(record, dict) or key not in record:
+        raise ModelError(f"{where}: no {key}")
+    return record[key]
+
+
+def positive(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def finite(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{what} must be a number, not {value!r}")
+    return float(value)
+
+
+def spectrum_at(record, name, offset):
+    """A .noise density at offset, interpolated on log scales."""
+    frequency = np.asarray(need(record, "frequency", "noise"), dtype=float)
+    density = np.asarray(need(record, name, "noise"), dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise ModelError(f"noise {name}: frequency and density differ in length or are empty")
+    if not np.all(np.isfinite(density)) or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"noise {name}: garbled spectrum")
+    if not frequency[0] <= offset <= frequency[-1]:
+        raise ModelError(f"noise {name}: {offset:.3g} Hz lies outside the spectrum")
+    # the density is an amplitude spectrum, V/sqrt(Hz) or A/sqrt(Hz); square it for power
+    power = np.maximum(density, 1e-40) ** 2
+    return float(10 ** np.interp(np.log10(offset), np.log10(frequency), np.log10(power)))
+
+
+def interpolate(vtunes, values, vtune):
+    order = np.argsort(vtunes)
+    return float(np.interp(vtune, np.asarray(vtunes)[order], np.asarray(values)[order]))
+
+
+class Model:
+    """The model at one corner, from the inputs that the bench measured."""
+
+    def __init__(self, inputs):
+        self.inputs = inputs
+        self.temperature = noise.kelvin(finite(need(inputs, "temperature", "inputs"), "temperature"))
+        self.inductance = positive(need(inputs, "inductance", "inputs"), "inductance")
+        self.resistance = finite(need(inputs, "series_resistance", "inputs"), "series resistance")
+        if self.resistance < 0:
+            raise ModelError("the series resistance can't be negative")
+        self.wiring = positive(need(inputs, "wiring_capacitance", "inputs"), "wiring capacitance")
+        self.grid = [finite(value, "VTUNE") for value in need(inputs, "grid", "inputs")]
+        if len(self.grid) < 3 or sorted(self.grid) != self.grid:
+            raise ModelError("the VTUNE grid needs three or more rising points")
+        self.modes = need(inputs, "modes", "inputs")
+        for mode in MODES:
+            codes = need(need(self.modes, mode, "modes"), "codes", f"mode {mode}")
+            for code in CODES:
+                need(codes, code, f"mode {mode}")
+
+    # tuning
+
+    def code_record(self, mode, code):
+        return self.modes[mode]["codes"][code]
+
+    def points(self, mode, code):
+        points = need(self.code_record(mode, code), "points", f"mode {mode} code {code}")
+        if len(points) < 2:
+            raise ModelError(f"mode {mode} code {code}: fewer than two measured points")
+        return points
+
+    def measured(self, mode, code, key, vtune):
+        """A measured quantity between the measured points, linear in VTUNE."""
+        points = self.points(mode, code)
+        vtunes = [finite(need(point, "vtune", "point"), "VTUNE") for point in points]
+        if key in BLOCKS:
+            values = [need(point, key, "point") for point in points]
+            capacitance = [finite(value[0], f"{key} capacitance") for value in values]
+            conductance = [finite(value[1], f"{key} conductance") for value in values]
+            return (interpolate(vtunes, capacitance, vtune),
+                    interpolate(vtunes, conductance, vtune))
+        values = [positive(need(point, key, "point"), key) for point in points]
+        return interpolate(vtunes, values, vtune)
+
+    def varactor(self, mode, code, vtune):
+        rows = need(self.code_record(mode, code), "varactor", f"mode {mode} code {code}")
+        for row in rows:
+            if abs(finite(need(row, "vtune", "varactor"), "VTUNE") - vtune) < 1e-9:
+                return row
+        raise ModelError(f"mode {mode} code {code}: no varactor drive at VTUNE {vtune:.3f}")
+
+    def tank_at(self, mode, code, vtune):
+        """Capacitance, loss, frequency and amplitude of the tank at one VTUNE."""
+        row = self.varactor(mode, code, vtune)
+        capacitance = positive(need(row, "c", "varactor"), "varactor capacitance") + self.wiring
+        conductance = finite(need(row, "g", "varactor"), "varactor conductance")
+        parts = {"varactor": row["c"], "wiring": self.wiring}
+        for block in BLOCKS:
+            block_c, block_g = self.measured(mode, code, block, vtune)
+            capacitance += block_c
+            parts[block] = block_c
+            # the pair's conductance is the negative one that sustains the oscillation
+            if block != "pair":
+                conductance += block_g
+        frequency = tank.oscillation_frequency(self.inductance, self.resistance, capacitance)
+        loss = conductance + tank.inductor_conductance(self.inductance, self.resistance, frequency)
+        if loss <= 0:
+            raise ModelError(f"mode {mode} code {code} VTUNE {vtune:.2f}: tank loss not positive")
+        return {"vtune": vtune, "frequency": frequency, "capacitance": capacitance,
+                "conductance": loss, "amplitude": self.measured(mode, code, "amplitude", vtune),
+                "parts": parts}
+
+    def curve(self, mode, code):
+        rows = [self.tank_at(mode, code, vtune) for vtune in self.grid]
+        frequency = np.array([row["frequency"] for row in rows])
+        gain = np.gradient(frequency, np.array(self.grid))
+        for row, slope in zip(rows, gain):
+            row["kvco"] = float(slope)
+        return rows
+
+    def agreement(self):
+        rows = []
+        for mode in MODES:
+            for code in CODES:
+                for point in self.points(mode, code):
+                    vtune = finite(point["vtune"], "VTUNE")
+                    model = self.tank_at(mode, code, vtune)["frequency"]
+                    measured = positive(need(point, "frequency", "point"), "frequency")
+                    rows.append({"mode": int(mode), "code": int(code), "vtune": vtune,
+                                 "model": model, "transistors": measured,
+                                 "error_pct": 100 * (model - measured) / measured})
+        return rows
+
+    # phase noise
+
+    def sensitivity(self, code, kind, vtune):
+        """Hz per unit of a low-frequency source, from the perturbation runs, linear in VTUNE."""
+        table = need(need(self.code_record("1", code), "sensitivity", f"code {code}"), kind,
+                     "sensitivity")
+        largest = {}
+        for entry in table:
+            point, size, value = (finite(item, kind) for item in entry)
+            if point not in largest or abs(size) > abs(largest[point][0]):
+                largest[point] = (size, value)
+        points = sorted(largest)
+        return interpolate(points, [largest[point][1] for point in points], vtune)
+
+    def noise_parts(self, code, row, offset):
+        """Phase noise of each contributor, as power ratios, at one point of the tuning curve."""
+        record = need(self.inputs, "noise", "inputs")
+        mode = self.modes["1"]
+        tail_current = positive(need(mode, "tail_current", "mode 1"), "tail current")
+        transconductance = -finite(need(mode, "pair_lf_g", "mode 1"), "pair conductance")
+        if transconductance <= 0:
+            raise ModelError("the pair shows no negative conductance at its operating point")
+        frequency, amplitude = row["frequency"], row["amplitude"]
+        loss, capacitance = row["conductance"], row["capacitance"]
+
+        # white noise: the pair at the crossings, the tail near twice the carrier
+        pair_white = spectrum_at(record, "pair", frequency)
+        gamma = pair_white / (4 * tank.BOLTZMANN * self.temperature * transconductance)
+        pair_factor = noise.pair_noise_factor(gamma, tail_current, amplitude, loss)
+        tail_2f0 = spectrum_at(record, "tail", 2 * frequency)
+        tail_factor = noise.tail_noise_factor(self.temperature, tail_2f0, loss)
+        thermal = noise.thermal(self.temperature, loss, capacitance, amplitude, 1.0, offset)
+        parts = {"tank": thermal, "pair_white": thermal * pair_factor,
+                 "tail_2f0": thermal * tail_factor}
+
+        # low-frequency sources as frequency modulation
+        vtune = row["vtune"]
+        parts["tail_fm"] = noise.modulation(self.sensitivity(code, "tail", vtune),
+                                            spectrum_at(record, "tail", offset), offset)
+        # flicker referred to the gate: S_id / gm^2 for each device, gm = 2 G0
+        gate_density = 2 * spectrum_at(record, "pair", offset) / (2 * transconductance) ** 2
+        parts["pair_flicker_fm"] = 2 * noise.modulation(self.sensitivity(code, "gate", vtune),
+                                                        gate_density, offset)
+        # each gate moves half as far in frequency as VBV, which moves both; the sum of the
+        # gate voltages holds both resistors and the divider with their correlation
+        parts["gates_fm"] = noise.modulation(row["vbv_slope"] / 2,
+                                             spectrum_at(record, "gates", offset), offset)
+        parts["vbb_fm"] = noise.modulation(self.sensitivity("0", "vbb", vtune),
+                                           spectrum_at(record, "vbb", offset), offset)
+        factors = {"gamma": gamma, "pair": pair_factor, "tail": tail_factor}
+        return parts, factors
+
+    def phase_noise(self):
+        shift = positive(need(self.inputs, "gate_shift", "inputs"), "gate shift")
+        table = {}
+        for code in CODES:
+            rows = self.curve("1", code)
+            for row in rows:
+                record = self.varactor("1", code, row["vtune"])
+                shifted = positive(need(record, "c_shift", "varactor"), "shifted capacitance")
+                slope = tank.frequency_slope(self.inductance, self.resistance, row["capacitance"])
+                row["vbv_slope"] = slope * (shifted - record["c"]) / shift
+                parts, factors = self.noise_parts(code, row, OFFSET)
+                row["parts"] = {name: noise.dbc(value) for name, value in parts.items()}
+                row["factors"] = factors
+                row["pn_1mhz"] = noise.dbc(sum(parts.values()))
+            table[code] = rows
+        return table
+
+    def spectrum(self, code, row):
+        lines = {name: [] for name in CONTRIBUTORS}
+        total = []
+        for offset in SPECTRUM:
+            parts, _ = self.noise_parts(code, row, offset)
+            for name, value in parts.items():
+                lines[name].append(noise.dbc(value))
+            total.append(noise.dbc(sum(parts.values())))
+        return {"offset": SPECTRUM.tolist(), "total": total, "parts": lines}
+
+
+def build(inputs):
+    """Every result of the model at one corner."""
+    model = Model(inputs)
+    curves = {mode: {code: model.curve(mode, code) for code in CODES} for mode in MODES}
+    agreement = model.agreement()
+    noise_table = model.phase_noise()
+    worst_code, worst = max(((code, row) for code, rows in noise_table.items() for row in rows),
+                            key=lambda item: item[1]["pn_1mhz"])
+    return {
+        "corner": inputs.get("corner", ""),
+        "curves": curves,
+        "agreement": agreement,
+        "f_error_max_pct": max(abs(row["error_pct"]) for row in agreement),
+        "phase_noise": noise_table,
+        "pn_1mhz_dbc": worst["pn_1mhz"],
+        "worst": {"code": int(worst_code), "vtune": worst["vtune"], "parts": worst["parts"],
+                  "factors": worst["factors"], "frequency": worst["frequency"]},
+        "spectrum": model.spectrum(worst_code, worst),
+    }

@@ -4,6 +4,8 @@ cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the freque
 
 The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 12 ns at the worst corner, on frequency.
 
+The phase noise at 1 MHz is estimated at -112.6 dBc/Hz at the worst corner (ff_cold) and -115.2 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with sensitivities from small perturbations of the whole circuit. Its oscillation frequency is within 0.33% of the transistors at every code and corner. The Datasheet (doc/datasheet.md) gives the curves.
+
 The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_core, by one klayout.db script, and every bench of the whole circuit simulates its extraction. The buffer and the inductor, which stay outside the drawn core, are simulated on their schematics. Every block is a hand-written SPICE subcircuit.
 
 ```
@@ -81,7 +83,7 @@ The macro has no feedback amplifier and no self-biased block. The tail mirrors t
 
 ## Results
 
-The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 777f5b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). No figure comes from a model. Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 777f5b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
@@ -92,18 +94,18 @@ The figures below were made by `make check` in `.ci/run` on a fresh clone of com
 | band_overlap_mismatch (%), 10 samples, extracted core | at least 30, at tt | 46.54 to 46.60 |  |  |  |  |  |  |
 | startup (ns), extracted core | at most 150 | 8.0 | 7.8 | 11.2 | 6.1 | 9.0 | 6.8 | 12.4 |
 | buffer_swing (mV), extracted core and buffer schematic | at least 300 | 488 | 499 | 412 | 485 | 442 | 426 | 425 |
-| phase_noise (dBc/Hz), model | at most -106 | not built | | | | | | |
+| phase_noise (dBc/Hz), model | at most -106 | -115.2 | -116.7 | -115.7 | -112.6 | -113.2 | -114.3 | -115.4 |
 | supply_current (mA), extracted core and buffer schematic | at most 12, at tt | 5.80 |  |  |  |  |  |  |
 | standby_current (uA), extracted core and buffer schematic | at most 2, at ff_hot |  |  |  |  | 0.88 |  |  |
 | varactor_oxide (V), extracted core | at most 1.98 | 1.729 | 1.572 | 1.568 | 1.887 | 1.886 | 1.607 | 1.569 |
 | tail_filter (kHz), vco_tail schematic | at most 100 | 31.4 | 26.1 | 24.3 | 41.3 | 38.3 | 44.2 | 22.7 |
-| model_agreement (%), model | at most 1 | not built | | | | | | |
-| phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | not built | | | | | | |
+| model_agreement (%), model | at most 1 | 0.26 | 0.32 | 0.32 | 0.17 | 0.18 | 0.32 | 0.17 |
+| phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | -115.2 |  |  |  |  |  |  |
 | vco_gain (MHz/V), stretch, extracted core | at most 120 | 456 | 501 | 379 | 533 | 408 | 536 | 375 |
 
 The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 64 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 68 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv).
 
-The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE. The model rows wait for the model. signoff/pending lists both, together with everything else not built yet.
+The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row, the phase-noise stretch row included, is met.
 
 The project adds rows of its own for the design review's tests, from the same run. All are met.
 
@@ -121,6 +123,8 @@ The project adds rows of its own for the design review's tests, from the same ru
 | pair_oxide (V), extracted core | at most 1.98 | 1.074 | 1.077 | 1.057 | 1.092 | 1.103 | 1.119 | 1.011 |
 | powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 138 | 163 | 176 | 107 | 115 | 100 | 188 |
 | powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.332 | 1.205 | 1.199 | 1.465 | 1.465 | 1.199 | 1.198 |
+| phase_noise_margin (dBc/Hz), model | at most -109, every code and VTUNE point | -115.2 | -116.7 | -115.7 | -112.6 | -113.2 | -114.3 | -115.4 |
+| pair_small_drive (%), model bench on the extracted core | at most 1 | 0.080 | 0.079 | 0.079 | 0.078 | 0.080 | 0.079 | 0.080 |
 
 Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 343 mV (ff_passhigh_hot_lowv, code 3) to 642 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 543 to 962 mV in high-current mode. The supply current is 4.76 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.29 MHz of the final frequency at every corner.
 
@@ -137,7 +141,30 @@ Each drawn cell has a configuration of its own in signoff/, which runs Magic's a
 | vco_bias | vbv_ratio and vbb_ratio | 0.735 to 0.745, 0.715 to 0.725 | 0.740, 0.720 | 0.740, 0.720 | 0.740, 0.720 |
 | vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.699, 2.184 | 2.594, 2.096 | 2.808, 2.283 |
 
-vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants a tail filter resistor drawn a tenth as long in the schematic, which tail_filter catches.
+vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants two circuit slips. Tail filter resistors a tenth as long in vco_tail's schematic are caught by tail_filter. Tail filter resistors drawn and entered at a hundredth of their length, for which `make merged` draws and extracts the core again, lift the tail current noise that the model bench reads, and phase_noise catches them.
+
+### Model
+
+The model bench (`python3 -m vcomodel.bench`, bench `model` of cievco24.toml) runs once a corner on the netlists that signoff supplies, the merged extraction of vco_core and the schematics of vco_buffer and tank_inductor. It splits the extracted core into its varactor, its bank, and its pair with the tail unit by the nets that each device touches. The wiring capacitance between the tank nets and static nets comes from the extraction, and the leads, the inductor and the tank route resistance from the top level. It then simulates, one ngspice run after another:
+
+- the whole circuit at every code at VTUNE 0.2 V, at the varactor's peak-gain point and at 1.6 V, in both modes, for the tank's amplitude and frequency (60 ns transients, measured over the last 20 ns);
+- each block driven by a tank sinusoid at that amplitude and frequency, with its capacitance and loss from the fundamental of its current (the varactor at every point of a 0.1 V grid, and again with its gates 10 mV higher);
+- .noise of vco_core with its tank nodes held, for the pair's differential and the tail's common current and the varactor gate and bias node voltages;
+- in high-current mode, the whole circuit again with the tail current raised, a gate offset on one pair device, VBV or VBB forced, or VDD raised, by two sizes at the peak-gain point.
+
+The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
+
+| corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -115.2 | 0, 0.70 | -127.9 | -126.3 | -124.2 | -122.5 | -131.5 | -118.0 | -151.8 |
+| ss_cold | -116.7 | 0, 0.55 | -128.7 | -127.0 | -124.8 | -138.7 | -145.7 | -118.4 | -152.5 |
+| ss_hot | -115.7 | 0, 0.65 | -126.6 | -124.5 | -123.8 | -130.3 | -136.8 | -117.9 | -152.6 |
+| ff_cold | -112.6 | 0, 0.80 | -129.2 | -127.9 | -124.5 | -115.1 | -126.8 | -118.3 | -155.3 |
+| ff_hot | -113.2 | 0, 0.90 | -127.1 | -125.3 | -123.5 | -117.3 | -126.3 | -117.7 | -152.6 |
+| ss_passlow_cold_lowv | -114.3 | 0, 0.55 | -129.1 | -127.5 | -124.7 | -117.9 | -131.2 | -118.5 | -149.4 |
+| ff_passhigh_hot_lowv | -115.4 | 0, 0.70 | -126.4 | -124.6 | -123.5 | -127.7 | -131.8 | -117.9 | -155.8 |
+
+The tail's own current noise, as frequency modulation, leads at the fast corners, where the tank's amplitude moves the frequency most, and the varactor gates' 5 kohm resistors and the VBV divider lead elsewhere. The model's VBV sensitivity, from the varactor drive, is within 4.5% of the whole circuit's at every corner.
 
 ## Benches
 
@@ -153,6 +180,7 @@ vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on 
 | cv | vco_varactor with vco_bias, small-signal C and Q at 2.44 GHz over VTUNE | step10_v, step90_v, span |
 | powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB and the tail gate to 1%, oxide during the ramp |
 | range (vco_core) | the drawn core with the inductor and the buffer, code 0 at VTUNE 1.6 V and code 3 at 0.2 V | f_top_ghz, f_bottom_ghz |
+| model | the model bench at one corner: block drives, .noise of the held core and whole-circuit transients with perturbations (Model, above) | pn_1mhz_dbc, f_error_max_pct, pair_small_drive_error_pct, each contributor at the worst point |
 | pair_gm, varactor_cv, bank_cap, tail, bias_ratio | each drawn leaf alone, in its own configuration | gm, C-V span, capacitance and Q of each code, filter corner, divider ratios |
 
 The oxide and powerup benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND, ISS_1_EN (1 kohm), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune and start-up decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
@@ -163,11 +191,13 @@ The oxide and powerup benches place the parts of cievco24 at their own top level
 
 `make layout` draws the five leaves and vco_core into build/gds/ with layout/vco_core.py, renders doc/vco_core.png and copies the tank route resistance to cells/tank_route.spice (both are written by the script, and the sign-off checks that the committed resistance is the one that the script gives). `make merged` draws the GDS, extracts vco_core through signoff and merges its fingers. `make extract` then runs each drawn cell's configuration.
 
+`make model` runs the model bench at every corner outside the sign-off and prints, for each corner, the model's frequency against VTUNE for every code in both modes, its agreement with the transistors and the phase-noise contributors at the worst point. `make datasheet` writes doc/datasheet.md and its plots from the last `make check`, which leaves its runs in build/signoff/cievco24.
+
 `make check` runs the pytest cases, then `signoff run` on each configuration in signoff/, and prints signoff/pending. This is what CI runs.
 
 `make corners` and `make mc` run every bench at every corner, and the tune bench's mismatch run, outside the sign-off. `make crossings` runs each block's shortest bench at the eleven crossings that are not sign-off corners, and the Corner crossings document records them.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Magic, netgen, KLayout and its Python module, and the SKY130 PDK under PDK_ROOT. signoff simulates each bench at each corner and holds every figure to the locked limits, and for each drawn cell it runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+The model and the datasheet need numpy and matplotlib (requirements.txt). The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Magic, netgen, KLayout and its Python module, and the SKY130 PDK under PDK_ROOT. signoff simulates each bench at each corner and holds every figure to the locked limits, and for each drawn cell it runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Cost
 

@@ -57,3 +57,15 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 **Parallel runs in one folder.** Two `signoff sim` runs of the same bench at different corners wrote into the same run folder and one result was lost. Each parallel run now gets its own folder with `--out`.
 
 **Comparison taken as a redirect.** In the power-up bench `let ramp_only = time < wait` made ngspice read its input from a file named wait and left the vector empty, because `<` on a control line is a redirection. The bench uses `lt`.
+
+## Model
+
+These notes come from development runs of the model bench on the merged extraction of vco_core (`signoff sim signoff/cievco24.toml model`).
+
+**Pair flicker counted while the device is off.** The first sensitivity for the pair's flicker came from a DC current source across one pair device, 16 MHz/mA at tt (code 0, VTUNE 0.8 V), which put the flicker term near -110 dBc/Hz. That source keeps flowing while the device is off, whereas a device's own drain noise stops when it stops conducting, and while it carries the whole tail its noise only circulates inside it. The model bench now moves one pair device's gate onto its own net and offsets it by 5 and 15 mV (-28.5 and -28.7 MHz/V at tt, code 0, VTUNE 0.7 V), and refers the flicker to the gate through gm. The term is now about -131 dBc/Hz at tt.
+
+**Held tank read the inductor's noise.** The first .noise deck held the tank nodes of the whole macro, so the held sources also carried the noise of the inductor's 2.3 ohm halves, a plateau of 1.2e-10 A/sqrt(Hz) up to about 250 MHz in the tail current. That loss already belongs to the tank's thermal line. The deck now holds vco_core alone, and the tail current noise at 1 MHz fell from 1.57e-10 to 1.04e-10 A/sqrt(Hz) at tt.
+
+**VBB perturbation moved VBV.** Forcing VBB 5 and 15 mV up also moved VBV by 0.93 of the step through the one divider unit between them, so VBB read 286 MHz/V, almost VBV's 308 MHz/V, and became the largest contributor (-114.5 dBc/Hz at tt). At 1 MHz VBV's 22 pF keeps VBB off the varactor gates, and the .noise of the gate nodes already carries what gets through. VBV is now held while VBB moves, and the VBB term fell to about -152 dBc/Hz.
+
+**Decoupling left open as the model's fault.** The first planted fault for the model left the via from VBV's decoupling bus to the VBV strap out. The extraction then failed LVS, so `make merged` stopped before the model ran, and a development .noise run showed why it was a poor choice anyway: the varactor gates' own 6.6 pF still filters VBV through the 5 kohm resistors, and the gate term rose by only 3.8 dB. The fault is now the tail filter resistors drawn and entered at a hundredth of their length, which lifts the tail current noise at 1 MHz from 1.04e-10 to 3.13e-10 A/sqrt(Hz) at tt.
