@@ -6,7 +6,7 @@ specification and the locked limits alone, and each fault that a case could show
 A second pass over the plan later added one case (S1). The first circuit was then read net by
 net and rerun (C1 to C4), and the plans for the drawn core and the model were worked through
 the same way (P1 to P5). Each finding below is stated in our own words, with the test or run that now checks
-it. Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit 777f5b8, whose
+it. Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit ab162a9, whose
 whole-circuit benches simulate the extraction of the drawn vco_core with the buffer and the
 inductor on their schematics, except where the last column names another run or netlist.
 
@@ -195,7 +195,8 @@ inductor on their schematics, except where the last column names another run or 
        every capacitor, and the sign-off simulates that netlist through ``extracted``.
      - tt tune run with two VTUNE points, 80,080 points: 310 s of CPU on Magic's netlist,
        35.9 s merged and 25.2 s on the schematic, with band edges within 0.4 MHz of Magic's.
-       ``.ci/run`` took 421 s of wall time on 8 cores.
+       ``.ci/run`` took 1548 s of wall time on 8 cores with the model bench and its fault at
+       every corner.
    * - P4
      - The extracted core is flat, so probes of its inner nets through the top level of the
        macro were left unresolved.

@@ -58,20 +58,33 @@ class Run:
 
     def row(self, name, corner, at=None):
         """A row's value at a corner, with at a parameter text such as iss1_en=1."""
+        where = f"{corner} {at}" if at else corner
         for entry in self.rows.get(name, []):
-            where = entry["where"]
-            if where == corner or (at and where.startswith(corner) and at in where):
-                return float(entry["value"]), entry["netlist"]
+            if entry["where"] == where:
+                return float(entry["value"])
         raise DatasheetError(f"row {name} has no value at {corner} {at or ''}")
+
+    def worst(self, name, corner, pick):
+        """The worse of a row's two modes at a corner."""
+        return pick(self.row(name, corner, "iss1_en=0"), self.row(name, corner, "iss1_en=1"))
+
+    def area(self, cell):
+        """A drawn cell's area from its own sign-off report beside this one."""
+        path = os.path.join(os.path.dirname(self.folder), cell, "report.json")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such file")
+        with open(path) as handle:
+            figures = json.load(handle).get("figures", {})
+        if f"{cell}.area_um2" not in figures:
+            raise DatasheetError(f"{path} holds no {cell}.area_um2")
+        return figures[f"{cell}.area_um2"]
 
     def printed(self, bench, corner, name):
         """A figure that a bench printed in its run log."""
         folder = os.path.join(self.folder, "spec", bench)
-        runs = sorted(entry for entry in os.listdir(folder) if entry.startswith(corner))
-        for run in runs:
-            if run != corner and not run.startswith(corner + "_iss") and run != corner:
-                continue
-            with open(os.path.join(folder, run, "run.log")) as handle:
+        path = os.path.join(folder, corner, "run.log")
+        if os.path.isfile(path):
+            with open(path) as handle:
                 for line in handle:
                     match = re.match(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", line)
                     if match:
@@ -88,51 +101,51 @@ def commit(folder):
     return result.stdout.strip()
 
 
+def curves(axis, model, key, scale):
+    """Every code's curve of one quantity against VTUNE, solid in high-current mode."""
+    for mode, style in (("1", "-"), ("0", "--")):
+        for code, colour in zip(sorted(model["curves"][mode]), COLOURS):
+            rows = model["curves"][mode][code]
+            axis.plot([row["vtune"] for row in rows], [row[key] / scale for row in rows],
+                      style, color=colour, linewidth=1,
+                      label=f"code {code}" if mode == "1" else None)
+
+
+def finish(axis, title, xlabel):
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3, which="both")
+
+
+def save(figure, axes, ylabel, path, **legend):
+    axes[0].set_ylabel(ylabel, fontsize=8)
+    axes[legend.pop("panel", 0)].legend(**legend)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def tuning_plot(run, path):
     corners = ["tt"] + EXTREMES
     figure, axes = plt.subplots(1, len(corners), figsize=(9, 3), sharey=True, dpi=80)
     for axis, corner in zip(axes, corners):
         model = run.models[corner]["model"]
-        for mode, style in (("1", "-"), ("0", "--")):
-            for code, colour in zip(sorted(model["curves"][mode]), COLOURS):
-                rows = model["curves"][mode][code]
-                axis.plot([row["vtune"] for row in rows],
-                          [row["frequency"] / 1e9 for row in rows], style, color=colour,
-                          label=f"code {code}" if mode == "1" else None, linewidth=1)
+        curves(axis, model, "frequency", 1e9)
         for point in model["agreement"]:
             axis.plot(point["vtune"], point["transistors"] / 1e9, "o", markersize=3,
                       color=COLOURS[point["code"]], markerfacecolor="none")
         axis.axhspan(2.36, 2.52, color="0.9", zorder=0)
-        axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("VTUNE (V)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("frequency (GHz)", fontsize=8)
-    axes[0].legend(fontsize=6, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+        finish(axis, corner, "VTUNE (V)")
+    save(figure, axes, "frequency (GHz)", path, fontsize=6, loc="upper left")
 
 
 def gain_plot(run, worst, path):
     figure, axes = plt.subplots(1, 2, figsize=(8, 2.8), sharey=True, dpi=80)
     for axis, corner in zip(axes, ["tt", worst]):
-        model = run.models[corner]["model"]
-        for mode, style in (("1", "-"), ("0", "--")):
-            for code, colour in zip(sorted(model["curves"][mode]), COLOURS):
-                rows = model["curves"][mode][code]
-                axis.plot([row["vtune"] for row in rows], [row["kvco"] / 1e6 for row in rows],
-                          style, color=colour, linewidth=1,
-                          label=f"code {code}" if mode == "1" else None)
-        axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("VTUNE (V)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("VCO gain (MHz/V)", fontsize=8)
-    axes[0].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+        curves(axis, run.models[corner]["model"], "kvco", 1e6)
+        finish(axis, corner, "VTUNE (V)")
+    save(figure, axes, "VCO gain (MHz/V)", path, fontsize=6)
 
 
 def noise_plot(run, worst, path):
@@ -145,21 +158,15 @@ def noise_plot(run, worst, path):
         for name, values in spectrum["parts"].items():
             axis.semilogx(offsets, values, linewidth=0.8, label=CONTRIBUTORS[name])
         where = model["worst"]
-        axis.set_title(f"{corner}, code {where['code']}, VTUNE {where['vtune']:.2f} V",
-                       fontsize=9)
-        axis.set_xlabel("offset (Hz)", fontsize=8)
+        finish(axis, f"{corner}, code {where['code']}, VTUNE {where['vtune']:.2f} V",
+               "offset (Hz)")
         axis.set_ylim(-170, -50)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3, which="both")
-    axes[0].set_ylabel("L(f) (dBc/Hz)", fontsize=8)
-    axes[1].legend(fontsize=5, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, axes, "L(f) (dBc/Hz)", path, panel=1, fontsize=5, loc="upper right")
 
 
 def pushing(inputs, code):
-    """DC pushing and what reaches 1 MHz, at the peak-gain point, in Hz/V."""
+    """DC pushing and VBV's sensitivity at the peak-gain point in Hz/V, and VBV's share of VDD
+    at low frequency and at 1 MHz."""
     table = inputs["modes"]["1"]["codes"][code]["sensitivity"]
     supply = max(table["vdd"], key=lambda entry: abs(entry[1]))[2]
     vbv = max(table["vbv"], key=lambda entry: abs(entry[1]))[2]
@@ -170,8 +177,7 @@ def pushing(inputs, code):
             at_offset = value
     if at_offset is None:
         raise DatasheetError("the supply-to-VBV transfer stops short of 1 MHz")
-    direct = supply - vbv * low
-    return supply, direct + vbv * at_offset, low, at_offset
+    return supply, vbv, low, at_offset
 
 
 def drift(run, cold, hot):
@@ -216,10 +222,9 @@ def write(run, folder, out):
               "| corner | lowest band bottom (GHz) | highest band top (GHz) | smallest overlap (%) "
               "| model error, largest (%) |", "|---|---|---|---|---|"]
     for corner in CORNERS:
-        low = max(run.row("band_low", corner, "iss1_en=0")[0], run.row("band_low", corner, "iss1_en=1")[0])
-        high = min(run.row("band_high", corner, "iss1_en=0")[0], run.row("band_high", corner, "iss1_en=1")[0])
-        overlap = min(run.row("band_overlap", corner, "iss1_en=0")[0],
-                      run.row("band_overlap", corner, "iss1_en=1")[0])
+        low = run.worst("band_low", corner, max)
+        high = run.worst("band_high", corner, min)
+        overlap = run.worst("band_overlap", corner, min)
         error = run.models[corner]["model"]["f_error_max_pct"]
         lines.append(f"| {corner} | {low:.3f} | {high:.3f} | {overlap:.1f} | {error:.2f} |")
     lines += ["", "Band edges and overlap are the worse of the two modes from the tune bench on "
@@ -231,14 +236,16 @@ def write(run, folder, out):
               f"point added, at tt and at {worst}, where the phase noise is worst ({source}). "
               "The inversion-mode step packs each band's span into about 0.5 V of VTUNE, so the "
               "gain peaks near the step and falls to a few tens of MHz/V at the ends.", "",
-              "| corner | peak gain, high-current (MHz/V, model) | peak gain, tune bench "
-              "(MHz/V, extracted core) |", "|---|---|---|"]
+              "| corner | peak gain, model (MHz/V) | peak gain, tune bench on the extracted "
+              "core (MHz/V) |", "|---|---|---|"]
     for corner in CORNERS:
         model = run.models[corner]["model"]["curves"]
-        peak = max(row["kvco"] for rows in model["1"].values() for row in rows) / 1e6
-        bench = max(run.row("vco_gain", corner, "iss1_en=0")[0], run.row("vco_gain", corner, "iss1_en=1")[0])
+        peak = max(row["kvco"] for mode in model.values() for rows in mode.values()
+                   for row in rows) / 1e6
+        bench = run.worst("vco_gain", corner, max)
         lines.append(f"| {corner} | {peak:.0f} | {bench:.0f} |")
-    lines.append("")
+    lines += ["", "Both columns take the worse of the two modes. The low-current mode's smaller swing "
+              "sharpens the varactor's step, so its peak gain is the larger.", ""]
 
     lines += ["## Phase noise", "", "![phase noise](datasheet_phase_noise.png)", ""]
     lines += NOISE_BASIS
@@ -254,15 +261,15 @@ def write(run, folder, out):
               "worst over every code and VTUNE point of the grid.", ""]
 
     lines += ["## Swing, currents and start-up", "",
-              "| corner | buffer swing, low-current (mV) | start-up to 90% (ns) | standby (uA) "
-              "| tank swing, high-current (mV, peak differential) |", "|---|---|---|---|---|"]
+              "| corner | buffer swing, low-current (mV) | start-up to 90% (ns) "
+              "| tank swing, high-current (mV, peak differential) |", "|---|---|---|---|"]
     for corner in CORNERS:
-        swing = run.row("buffer_swing", corner)[0]
-        start = run.row("startup", corner)[0]
-        standby = run.printed("standby", corner, "idd_off_ua")
-        tank = min(point["amplitude"] for code in run.models[corner]["inputs"]["modes"]["1"]["codes"].values()
-                   for point in code["points"]) * 1e3
-        lines.append(f"| {corner} | {swing:.0f} | {start:.1f} | {standby:.2f} | {tank:.0f} |")
+        swing = run.row("buffer_swing", corner)
+        start = run.row("startup", corner)
+        codes = run.models[corner]["inputs"]["modes"]["1"]["codes"].values()
+        tank = min(point["amplitude"] for code in codes for point in code["points"]) * 1e3
+        lines.append(f"| {corner} | {swing:.0f} | {start:.1f} | {tank:.0f} |")
+    standby = run.row("standby_current", "ff_hot")
     low_current = run.printed("current", "tt", "idd_low_ma")
     high_current = run.printed("current", "tt", "idd_high_ma")
     lines += ["", f"Supply current at tt is {low_current:.2f} mA in low-current and "
@@ -270,20 +277,26 @@ def write(run, folder, out):
               "reference of 250 uA. Swing, start-up and currents come from the buffer, startup, "
               "current and standby benches on the extracted core (transistors), and the tank "
               "swing is the smallest over the model bench's transients, all in the "
-              f"{source}. The standby figure is the whole macro with ISS_EN low and the "
-              "reference running.", ""]
+              f"{source}. With ISS_EN low and the reference running, the macro draws "
+              f"{standby:.2f} uA at ff_hot and 1.98 V, the corner that the specification names.",
+              ""]
 
     lines += ["## Frequency pushing and drift", "",
-              "| code | DC pushing at tt (MHz/V) | pushing at 1 MHz at tt (MHz/V) |", "|---|---|---|"]
+              "| code | DC pushing (MHz/V) | through VBV at DC (MHz/V) | through VBV at 1 MHz "
+              "(MHz/V) | direct paths (MHz/V) |", "|---|---|---|---|---|"]
     inputs = run.models["tt"]["inputs"]
     for code in sorted(inputs["modes"]["1"]["codes"]):
-        dc, offset, low, at_offset = pushing(inputs, code)
-        lines.append(f"| {code} | {dc / 1e6:.0f} | {offset / 1e6:.0f} |")
-    lines += ["", "Pushing is taken at the peak-gain VTUNE in high-current mode from whole-circuit "
-              "transients with VDD raised by 10 and 30 mV. Most of it arrives through VBV, which "
-              f"follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at 1 MHz behind "
-              "its 22 pF decoupling, so a supply ripple at 1 MHz reaches the frequency through "
-              f"the direct paths alone. Transistors on the extracted core, {source}.", ""]
+        dc, vbv, low, at_offset = pushing(inputs, code)
+        lines.append(f"| {code} | {dc / 1e6:.0f} | {vbv * low / 1e6:.0f} | "
+                     f"{vbv * at_offset / 1e6:.1f} | {(dc - vbv * low) / 1e6:.0f} |")
+    lines += ["", "Pushing is taken at tt at the peak-gain VTUNE in high-current mode, from "
+              "whole-circuit transients with VDD raised by 10 and 30 mV and with VBV forced 5 and "
+              f"15 mV up. VBV follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at "
+              "1 MHz behind its 22 pF decoupling (.ac of the held core), so nearly all of the DC "
+              "pushing arrives through VBV, and a supply ripple at 1 MHz reaches the frequency "
+              "mainly through the direct paths, the difference of the first two columns, whose "
+              "sign and size are only as good as that difference. Transistors on the extracted "
+              f"core, {source}.", ""]
     ss = drift(run, "ss_cold", "ss_hot")
     ff = drift(run, "ff_cold", "ff_hot")
     lines += [f"At fixed VTUNE and code, the frequency moves by {ss[0]:.0f} to {ss[1]:.0f} ppm/K "
@@ -293,10 +306,10 @@ def write(run, folder, out):
               ""]
 
     lines += ["## Power-up", ""]
-    settle = max(run.row("powerup_settle", corner)[0] for corner in CORNERS)
+    settle = max(run.row("powerup_settle", corner) for corner in CORNERS)
     lines += [f"After VDD and IREF ramp up in 10 us, VBV, VBB and the tail gate settle within 1% "
-              f"in at most {settle:.0f} us over the corners (power-up bench, schematic of the bias "
-              f"and tail inside the extracted core's netlist, {source}). Hold ISS_EN low for "
+              f"in at most {settle:.0f} us over the corners (power-up bench on the extracted core, "
+              f"{source}). Hold ISS_EN low for "
               "200 us after power-up. The bias then stays settled in standby.", ""]
 
     lines += ["## VTUNE input", ""]
@@ -306,10 +319,8 @@ def write(run, folder, out):
               f"at 1 MHz (model bench's .ac on the extracted core, {source}). It draws no DC "
               "current.", ""]
 
-    area = run.report.get("figures", {}).get("vco_core.area_um2")
+    area = run.area("vco_core")
     lines += ["## Layout", "", "![vco_core layout](vco_core.png)", ""]
-    if area is None:
-        raise DatasheetError("the report holds no vco_core.area_um2")
     lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 (436.8 x 200.7 um, from the "
               f"{source}). The inductor and the buffer are placed beside it.", ""]
     lines += LIMITS

@@ -4,7 +4,7 @@ cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the freque
 
 The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 12 ns at the worst corner, on frequency.
 
-The phase noise at 1 MHz is estimated at -112.6 dBc/Hz at the worst corner (ff_cold) and -115.2 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with sensitivities from small perturbations of the whole circuit. Its oscillation frequency is within 0.33% of the transistors at every code and corner. The Datasheet (doc/datasheet.md) gives the curves.
+The phase noise at 1 MHz is estimated at -112.6 dBc/Hz at the worst corner (ff_cold) and -115.2 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with sensitivities from small perturbations of the whole circuit. Its oscillation frequency is within 0.33% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
 
 The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_core, by one klayout.db script, and every bench of the whole circuit simulates its extraction. The buffer and the inductor, which stay outside the drawn core, are simulated on their schematics. Every block is a hand-written SPICE subcircuit.
 
@@ -83,7 +83,7 @@ The macro has no feedback amplifier and no self-biased block. The tail mirrors t
 
 ## Results
 
-The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 777f5b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit ab162a9, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
@@ -201,4 +201,4 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). `make check` runs about 170 transients of about 6.6 million time points in all, plus the AC runs, and took 421 s of wall time on 8 cores, with `.ci/run` on a fresh clone.
+One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). The model bench makes 43 ngspice runs a corner on one thread, one after another. They hold 79 whole-circuit transients of 12,000 time points (about 0.95 million points), 26 drives of the pair with its tail, 24 of the bank and of the buffer and 180 or 192 of the varactor (the peak-gain point adds a grid point where it falls between two), each of about 11,000 points on its block alone, and the .noise and AC runs, and took 402 to 429 s a corner in a development run of `make model` with seven corners on seven cores. The sign-off runs the bench at the seven corners and again at each corner under its planted fault. Besides the model bench, `make check` runs about 170 transients of about 6.6 million time points, plus the AC runs. In all it took 1548 s of wall time on 8 cores with `.ci/run` on a fresh clone of commit ab162a9, of which cievco24's rows took 685 s and its two faults 805 s, the core's extraction again included.
