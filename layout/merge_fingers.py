@@ -1,27 +1,14 @@
 """Fingers that Magic extracts as separate MOS devices, merged back into one instance each."""
 
 import argparse
+import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from vcomodel.netlist import NetlistError, number as spice_number  # noqa: E402
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
-
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-
-
-class NetlistError(Exception):
-    pass
-
-
-def spice_number(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(text)
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
 
 
 def parse_device(line):

@@ -238,8 +238,7 @@ def synthetic_inputs():
     grid = [0.2, 0.7, 0.9, 1.6]
     frequency = np.logspace(3, 10, 71).tolist()
     noise_record = {"vtune": 0.7, "frequency": frequency}
-    for name, level in (("pair", 1e-11), ("tail", 2e-11), ("gates", 1e-9), ("gates_diff", 1e-9),
-                        ("vbv", 1e-9), ("vbb", 1e-9)):
+    for name, level in (("pair", 1e-11), ("tail", 2e-11), ("gates", 1e-9), ("vbb", 1e-9)):
         noise_record[name] = [level] * len(frequency)
     modes = {}
     for mode in model.MODES:

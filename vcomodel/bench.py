@@ -262,7 +262,7 @@ class Bench:
     def noise(self, ops, peak):
         name = "noise"
         text = decks.noise(self.header, self.netlist, self.root, 1, peak, ops[1], self.gates)
-        outputs = ["pair", "tail", "gates", "gates_diff", "vbv", "vbb"]
+        outputs = ["pair", "tail", "gates", "vbb"]
         found = self.run(name, text, [f"noise_{output}.dat" for output in outputs]
                          + ["supply_vbv.dat"])
         record = {"vtune": peak}

@@ -244,7 +244,6 @@ def noise(header, netlist, root, mode, vtune, op, gates):
     """
     gate_p, gate_n = (f"xcore.{gate}" for gate in gates)
     outputs = [("pair", "v(mdl_id)"), ("tail", "v(mdl_ic)"), ("gates", "v(mdl_gates)"),
-               ("gates_diff", f"v({gate_p}, {gate_n})"), ("vbv", "v(xcore.vbv)"),
                ("vbb", "v(vbb)")]
     sweeps = []
     for name, output in outputs:

@@ -4,8 +4,7 @@ import re
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                    re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8$", re.IGNORECASE)
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_1$", re.IGNORECASE)
 
@@ -24,7 +23,7 @@ BLOCK_PORTS = {
 TANK = ("tankp", "tankn")
 
 
-class NetlistError(Exception):
+class NetlistError(ValueError):
     """A netlist that the model can't read or split."""
 
 
@@ -268,19 +267,6 @@ class Core:
                                                       element.nets[2].lower()):
                 return element
         raise NetlistError(f"no cross-coupled device with its drain on {drain}")
-
-    def with_pair_gate(self, drain, gate_net):
-        """Element lines with one pair device's gate moved onto its own net."""
-        device = self.pair_device(drain)
-        lines = []
-        for element in self.elements:
-            if element is device:
-                words = element.line.split()
-                words[2] = gate_net
-                lines.append(" ".join(words))
-            else:
-                lines.append(element.line)
-        return lines
 
 
 class Top:
