@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from vcomodel import fourier, model, netlist, noise, tank
+from vcomodel import bench, fourier, model, netlist, noise, tank
 
 BOLTZMANN = 1.380649e-23
 
@@ -233,6 +233,18 @@ def test_top_without_route_parameter_fails():
 
 # the model
 
+# the synthetic blocks: capacitance linear in the swing and in each source
+RATIO = 1.1
+VARACTOR_PER_VOLT = 30e-15
+PAIR_PER_VOLT = 50e-15
+PAIR_PER_AMPERE = 2e-12
+PAIR_PER_GATE_VOLT = 1e-13
+BANK_PER_VBB_VOLT = 4e-15
+SWING_PER_AMPERE = 200.0
+SWING_PER_GATE_VOLT = -0.05
+STEPS = {"tail_step": 150e-6, "gate_step": 15e-3, "vbb_step": 15e-3}
+
+
 def synthetic_inputs():
     """A tank whose blocks add up to known capacitances, and flat noise."""
     grid = [0.2, 0.7, 0.9, 1.6]
@@ -245,30 +257,60 @@ def synthetic_inputs():
         codes = {}
         for code in model.CODES:
             bank = 100e-15 * int(code)
-            points = [{"vtune": vtune, "frequency": 2.4e9, "amplitude": 0.8,
-                       "pair": [100e-15, -3e-3], "bank": [bank, 1e-4], "buffer": [50e-15, 1e-4]}
-                      for vtune in (0.2, 0.7, 1.6)]
+            points = []
+            for vtune in (0.2, 0.7, 1.6):
+                swing = (RATIO - 1) * 0.8
+                points.append({
+                    "vtune": vtune, "frequency": 2.4e9, "amplitude": 0.8,
+                    "pair": [100e-15, -3e-3], "bank": [bank, 1e-4], "buffer": [50e-15, 1e-4],
+                    "pair_high": [100e-15 + PAIR_PER_VOLT * swing, -3e-3],
+                    "bank_high": [bank, 1e-4], "buffer_high": [50e-15, 1e-4],
+                    "pair_tail": [100e-15 + PAIR_PER_AMPERE * STEPS["tail_step"], -3e-3],
+                    "pair_gate": [100e-15 + PAIR_PER_GATE_VOLT * STEPS["gate_step"], -3e-3],
+                    "bank_vbb": [bank + BANK_PER_VBB_VOLT * STEPS["vbb_step"], 1e-4],
+                    "buffer_vbb": [50e-15, 1e-4]})
             varactor = [{"vtune": vtune, "c": 900e-15 - 200e-15 * vtune, "g": 2e-4,
-                         "c_shift": 900e-15 - 200e-15 * (vtune - 0.01)} for vtune in grid]
+                         "c_shift": 900e-15 - 200e-15 * (vtune - 0.01),
+                         "c_high": 900e-15 - 200e-15 * vtune + VARACTOR_PER_VOLT * 0.08}
+                        for vtune in grid]
             record = {"points": points, "varactor": varactor}
+            record["amplitude_sensitivity"] = {
+                "tail": [[0.2, 150e-6, SWING_PER_AMPERE], [1.6, 150e-6, SWING_PER_AMPERE]],
+                "gate": [[0.2, 15e-3, SWING_PER_GATE_VOLT], [1.6, 15e-3, SWING_PER_GATE_VOLT]]}
             record["sensitivity"] = {kind: [[0.2, 0.01, 1e7], [1.6, 0.01, 1e7]]
-                                     for kind in ("tail", "gate", "vbb")}
+                                     for kind in ("tail", "gate")}
             codes[code] = record
         modes[mode] = {"codes": codes, "tail_current": 3e-3, "pair_lf_g": -8e-3,
                        "pair_op": [140e-15, -8e-3], "pair_small": [140e-15, -8e-3]}
-    return {"corner": "test", "temperature": 27.0, "inductance": 3e-9, "series_resistance": 0.0,
-            "wiring_capacitance": 50e-15, "grid": grid, "gate_shift": 0.01, "modes": modes,
-            "noise": noise_record}
+    inputs = {"corner": "test", "temperature": 27.0, "inductance": 3e-9,
+              "series_resistance": 0.0, "wiring_capacitance": 50e-15, "grid": grid,
+              "gate_shift": 0.01, "amplitude_ratio": RATIO, "modes": modes,
+              "noise": noise_record}
+    inputs.update(STEPS)
+    return inputs
+
+
+def total_capacitance(code, vtune):
+    return (900e-15 - 200e-15 * vtune) + 50e-15 + 100e-15 + 100e-15 * int(code) + 50e-15
 
 
 def set_frequencies_to_the_model(inputs):
     for mode in model.MODES:
         for code in model.CODES:
             for point in inputs["modes"][mode]["codes"][code]["points"]:
-                total = (900e-15 - 200e-15 * point["vtune"]) + 50e-15 + 100e-15 \
-                    + 100e-15 * int(code) + 50e-15
+                total = total_capacitance(code, point["vtune"])
                 point["frequency"] = 1 / (2 * math.pi * math.sqrt(3e-9 * total))
     return inputs
+
+
+def lossless_slope(code, vtune):
+    """df/dC of the lossless tank: -f / (2 C)."""
+    total = total_capacitance(code, vtune)
+    return -1 / (2 * math.pi * math.sqrt(3e-9 * total)) / (2 * total)
+
+
+def row_at(results, code, vtune):
+    return next(row for row in results["phase_noise"][code] if abs(row["vtune"] - vtune) < 1e-9)
 
 
 def test_model_frequency_is_the_sum_of_the_block_capacitances():
@@ -293,18 +335,62 @@ def test_model_error_is_signed_and_its_worst_is_taken_in_both_orders():
     assert second["f_error_max_pct"] == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
 
 
+@pytest.mark.parametrize("code, vtune", [("0", 0.2), ("1", 0.9), ("3", 1.6)])
+def test_tail_sensitivity_is_the_direct_change_plus_the_swing_path(code, vtune):
+    results = model.build(set_frequencies_to_the_model(synthetic_inputs()))
+    row = row_at(results, code, vtune)
+    swing = (VARACTOR_PER_VOLT + PAIR_PER_VOLT) * SWING_PER_AMPERE
+    expected = lossless_slope(code, vtune) * (PAIR_PER_AMPERE + swing)
+    assert row["sensitivity"]["tail"] == pytest.approx(expected, rel=1e-6)
+    assert row["paths"]["tail"]["direct"] == pytest.approx(
+        lossless_slope(code, vtune) * PAIR_PER_AMPERE, rel=1e-6)
+    # more capacitance with more current, so the frequency falls
+    assert row["sensitivity"]["tail"] < 0
+
+
+def test_gate_and_vbb_sensitivities_follow_their_paths():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    results = model.build(copy.deepcopy(inputs))
+    row = row_at(results, "2", 0.7)
+    gate = PAIR_PER_GATE_VOLT + (VARACTOR_PER_VOLT + PAIR_PER_VOLT) * SWING_PER_GATE_VOLT
+    assert row["sensitivity"]["gate"] == pytest.approx(lossless_slope("2", 0.7) * gate, rel=1e-6)
+    # VBB adds no loss here, so only the bank's own change counts
+    assert row["sensitivity"]["vbb"] == pytest.approx(
+        lossless_slope("2", 0.7) * BANK_PER_VBB_VOLT, rel=1e-6)
+
+
+def test_swing_path_follows_the_amplitude_change_between_points():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    table = inputs["modes"]["1"]["codes"]["1"]["amplitude_sensitivity"]
+    table["tail"] = [[0.2, 150e-6, 0.0], [1.6, 150e-6, 2 * SWING_PER_AMPERE]]
+    row = row_at(model.build(inputs), "1", 0.9)
+    swing = (VARACTOR_PER_VOLT + PAIR_PER_VOLT) * SWING_PER_AMPERE
+    assert row["sensitivity"]["tail"] == pytest.approx(
+        lossless_slope("1", 0.9) * (PAIR_PER_AMPERE + swing), rel=1e-6)
+
+
+def test_check_compares_the_model_with_the_whole_circuit():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    results = model.build(inputs)
+    rows = [row for row in results["sensitivity_check"] if row["kind"] == "tail"
+            and row["code"] == 0]
+    assert [row["vtune"] for row in rows] == [0.2, 1.6]
+    assert rows[0]["ratio"] == pytest.approx(rows[0]["model"] / 1e7)
+
+
 def test_worst_phase_noise_is_found_in_either_code_order():
     inputs = set_frequencies_to_the_model(synthetic_inputs())
-    inputs["modes"]["1"]["codes"]["2"]["sensitivity"]["tail"] = [[0.2, 0.01, 1e11],
-                                                                [1.6, 0.01, 1e11]]
+    inputs["modes"]["1"]["codes"]["2"]["amplitude_sensitivity"]["tail"] = [
+        [0.2, 150e-6, 1e5], [1.6, 150e-6, 1e5]]
     first = model.build(copy.deepcopy(inputs))
     assert first["worst"]["code"] == 2
     codes = inputs["modes"]["1"]["codes"]
-    codes["1"]["sensitivity"], codes["2"]["sensitivity"] = \
-        codes["2"]["sensitivity"], codes["1"]["sensitivity"]
+    codes["1"]["amplitude_sensitivity"], codes["2"]["amplitude_sensitivity"] = \
+        codes["2"]["amplitude_sensitivity"], codes["1"]["amplitude_sensitivity"]
     second = model.build(inputs)
     assert second["worst"]["code"] == 1
-    assert second["pn_1mhz_dbc"] == pytest.approx(first["pn_1mhz_dbc"], abs=0.5)
+    parts = second["worst"]["parts"]
+    assert max(parts, key=parts.get) == "tail_fm"
 
 
 def test_fm_sources_add_to_the_thermal_line():
@@ -313,8 +399,9 @@ def test_fm_sources_add_to_the_thermal_line():
     parts = results["worst"]["parts"]
     total = 10 * math.log10(sum(10 ** (value / 10) for value in parts.values()))
     assert results["pn_1mhz_dbc"] == pytest.approx(total, abs=1e-9)
-    # a tail sensitivity of 1e7 Hz/A on 2e-11 A/sqrt(Hz) at 1 MHz
-    assert parts["tail_fm"] == pytest.approx(10 * math.log10((1e7 * 2e-11) ** 2 / 2e12), abs=1e-6)
+    row = row_at(results, str(results["worst"]["code"]), results["worst"]["vtune"])
+    tail = row["sensitivity"]["tail"]
+    assert parts["tail_fm"] == pytest.approx(10 * math.log10((tail * 2e-11) ** 2 / 2e12), abs=1e-6)
 
 
 @pytest.mark.parametrize("damage", [
@@ -327,9 +414,46 @@ def test_fm_sources_add_to_the_thermal_line():
     lambda inputs: inputs["modes"]["0"]["codes"]["2"]["points"][0].pop("bank"),
     lambda inputs: inputs["modes"]["1"].__setitem__("pair_lf_g", 4e-3),
     lambda inputs: inputs.__setitem__("grid", [0.2, 0.1]),
+    lambda inputs: inputs.pop("amplitude_ratio"),
+    lambda inputs: inputs.__setitem__("amplitude_ratio", 1.0),
+    lambda inputs: inputs.__setitem__("tail_step", 0.0),
+    lambda inputs: inputs["modes"]["1"]["codes"]["1"]["varactor"][2].pop("c_high"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["2"]["points"][1].pop("pair_tail"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["3"]["points"][2].pop("buffer_high"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["0"].pop("amplitude_sensitivity"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["0"]["amplitude_sensitivity"]["tail"].pop(),
+    lambda inputs: inputs["modes"]["1"]["codes"]["1"]["amplitude_sensitivity"]["gate"][0].pop(),
+    lambda inputs: inputs["modes"]["1"]["codes"]["2"]["amplitude_sensitivity"]["tail"][0]
+    .__setitem__(2, "many"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["3"]["sensitivity"]["tail"][1]
+    .__setitem__(1, 0.0),
 ])
 def test_garbled_or_missing_inputs_fail(damage):
     inputs = set_frequencies_to_the_model(synthetic_inputs())
     damage(inputs)
     with pytest.raises(model.ModelError):
         model.build(inputs)
+
+
+# the bench's segments
+
+def test_changes_take_the_drift_out_between_quiet_segments():
+    drift = -5e3 / 1e-9
+    found = []
+    for index, (kind, size) in enumerate([("none", 0.0), ("gate", 0.015), ("tail", 150e-6),
+                                          ("none", 0.0)]):
+        when = 26e-9 + 14e-9 * index
+        step = {"none": 0.0, "gate": -0.4e6, "tail": -1.5e6}[kind]
+        swing = {"none": 0.0, "gate": -1e-3, "tail": 40e-3}[kind]
+        found.append(((kind, size), 2.5e9 + drift * when + step, 0.9 + swing, when))
+    result = {kind: (frequency, amplitude) for kind, _, frequency, amplitude in
+              bench.changes(found)}
+    assert result["tail"][0] == pytest.approx(-1.5e6 / 150e-6, rel=1e-9)
+    assert result["gate"][0] == pytest.approx(-0.4e6 / 0.015, rel=1e-9)
+    assert result["tail"][1] == pytest.approx(40e-3 / 150e-6, rel=1e-9)
+
+
+def test_a_perturbed_segment_without_a_quiet_one_after_it_fails():
+    found = [(("none", 0.0), 2.5e9, 0.9, 26e-9), (("tail", 150e-6), 2.4985e9, 0.94, 40e-9)]
+    with pytest.raises(bench.BenchError):
+        bench.changes(found)

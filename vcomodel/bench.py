@@ -4,6 +4,7 @@ signoff runs it once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_D
 """
 
 import json
+import math
 import os
 import sys
 
@@ -20,11 +21,16 @@ CV_FREQUENCY = 2.44e9
 GATE_SHIFT = 0.01
 DIVIDER_LOAD = 200e-15
 
-# perturbation sizes, two each where linearity is shown
+# second drive amplitude, and the steps of the low-frequency sources
+AMPLITUDE_RATIO = 1.05
 TAIL = (60e-6, 150e-6)
-GATE = (5e-3, 15e-3)
-FORCED = (5e-3, 15e-3)
-SUPPLY = (10e-3, 30e-3)
+GATE = 15e-3
+VBB = 15e-3
+FORCED = 15e-3
+SUPPLY = 30e-3
+
+# every perturbed segment has an unperturbed one after it, against the start-up's slow drift
+KNEE_CASES = [("none", 0.0), ("tail", TAIL[0]), ("tail", TAIL[1]), ("none", 0.0)]
 
 
 class BenchError(Exception):
@@ -41,26 +47,47 @@ def environment():
     return values
 
 
-def cases_at(mode, code, role):
-    """The perturbation cases at one operating point."""
+def cases_at(mode, role):
+    """The segments of the whole-circuit transient at one operating point."""
     if mode == 0:
         return [("none", 0.0)]
-    if role != "peak":
-        return [("none", 0.0), ("tail", TAIL[1]), ("gate", GATE[1])]
-    cases = [("none", 0.0)]
-    cases += [("tail", size) for size in TAIL] + [("gate", size) for size in GATE]
-    cases += [("vbv", 0.0)] + [("vbv", size) for size in FORCED]
-    cases += [("vdd", size) for size in SUPPLY]
-    if code == 0:
-        cases += [("vbb", 0.0)] + [("vbb", size) for size in FORCED]
+    cases = [("none", 0.0), ("gate", GATE), ("tail", TAIL[1]), ("none", 0.0)]
+    if role == "peak":
+        cases += [("vdd", SUPPLY), ("none", 0.0)]
     return cases
 
 
-def frequency_and_amplitude(table):
+def segments(table, times, cases):
+    """(case, frequency, amplitude, time) over the end of each segment."""
     time, value = table["time"], table["vdiff"]
-    stop = time[-1]
-    start = stop - decks.WINDOW
-    return osc.frequency(time, value, start, stop), osc.amplitude(time, value, start, stop)
+    found = []
+    for index, ((_, stop), case) in enumerate(zip(times, cases)):
+        window = decks.START_WINDOW if index == 0 else decks.SEGMENT_WINDOW
+        start = stop - window
+        found.append((case, osc.frequency(time, value, start, stop),
+                      osc.amplitude(time, value, start, stop), stop - window / 2))
+    return found
+
+
+def changes(found):
+    """(kind, size, df/dx, dA/dx) of each perturbed segment, against the unperturbed segments
+    either side of it, interpolated in time."""
+    quiet = [entry for entry in found if entry[0][0] == "none"]
+    result = []
+    for (kind, size), frequency, amplitude, when in found:
+        if kind == "none":
+            continue
+        before = [entry for entry in quiet if entry[3] < when]
+        after = [entry for entry in quiet if entry[3] > when]
+        if not before or not after:
+            raise BenchError(f"the {kind} segment has no unperturbed segment on both sides")
+        first, last = before[-1], after[0]
+        share = (when - first[3]) / (last[3] - first[3])
+        reference_f = first[1] + share * (last[1] - first[1])
+        reference_a = first[2] + share * (last[2] - first[2])
+        result.append((kind, size, (frequency - reference_f) / size,
+                       (amplitude - reference_a) / size))
+    return result
 
 
 def drive_result(folder, label, frequency):
@@ -88,14 +115,17 @@ class Bench:
         self.top = netlist.read_top(top_text, text, route_text)
         self.gates = netlist.varactor_gates(self.core)
 
-        # the whole circuit with one pair gate on its own net, and the blocks on their own
+        # the whole circuit and the pair block with one pair gate on its own net
         self.circuit = os.path.join(self.folder, "cells_model.spice")
         with open(self.circuit, "w") as handle:
             handle.write(netlist.move_pair_gate(text, "TANKP", "mdl_pair_gate"))
+        device = self.core.pair_device("TANKP").name
         self.blocks = os.path.join(self.folder, "blocks.spice")
         with open(self.blocks, "w") as handle:
-            for block in ("varactor", "bank", "pair"):
+            for block in ("varactor", "bank"):
                 handle.write(self.core.subckt(block, f"mdl_{block}"))
+            handle.write(netlist.move_gate(self.core.subckt("pair", "mdl_pair"), "mdl_pair",
+                                           device, "mdl_pair_gate"))
         self.netlist = env["SIGNOFF_NETLIST"]
 
     def run(self, name, text, tables=()):
@@ -105,9 +135,10 @@ class Bench:
         ops = {}
         for mode in (0, 1):
             name = f"op_{mode}"
-            self.run(name, decks.operating_point(self.header, self.circuit, self.root, mode))
+            self.run(name, decks.operating_point(self.header, self.circuit, self.root, mode,
+                                                 self.vdd, SUPPLY))
             values = spice.echoed(self.folder, name)
-            for key in ("vbv", "vbb", "iref", "tank", "tail"):
+            for key in ("vbv", "vbb", "iref", "tank", "tail", "vbv_raised", "vbb_raised"):
                 if key not in values:
                     raise BenchError(f"{name}: no {key} in the log")
             ops[mode] = values
@@ -126,99 +157,139 @@ class Bench:
         best = max(inside, key=lambda index: slope[index])
         return grid[best], {"vtune": grid, "c": capacitance.tolist()}
 
-    def transients(self, ops, peak):
+    def segmented(self, name, mode, code, vtune, cases):
+        text, times = decks.transients(self.header, self.circuit, self.root, mode, code, vtune,
+                                       cases)
+        return self.whole_circuit(name, text, times, cases)
+
+    def whole_circuit(self, name, text, times, cases):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        found = spice.run(folder, name, text, ["tran.dat"])
+        try:
+            return segments(found["tran.dat"], times, cases)
+        except MeasureError as problem:
+            raise BenchError(f"{name}: {problem}") from None
+
+    def transients(self, peak):
         points = {}
         for mode in (0, 1):
             for code in range(4):
                 for role, vtune in (("low", EDGES[0]), ("peak", peak), ("high", EDGES[1])):
-                    cases = cases_at(mode, code, role)
-                    name = f"tran_m{mode}_c{code}_{role}"
-                    text = decks.transients(self.header, self.circuit, self.root, mode, code,
-                                            vtune, ops[mode], self.vdd, cases)
-                    folder = os.path.join(self.folder, name)
-                    os.makedirs(folder, exist_ok=True)
-                    tables = [f"tran_{index}.dat" for index in range(len(cases))]
-                    found = spice.run(folder, name, text, tables)
-                    results = []
-                    for case, table in zip(cases, tables):
-                        try:
-                            frequency, amplitude = frequency_and_amplitude(found[table])
-                        except MeasureError as problem:
-                            raise BenchError(f"{name} case {case}: {problem}") from None
-                        results.append((case, frequency, amplitude))
-                    points[(mode, code, role)] = (vtune, results)
+                    found = self.segmented(f"tran_m{mode}_c{code}_{role}", mode, code, vtune,
+                                           cases_at(mode, role))
+                    _, frequency, amplitude, _ = found[0]
+                    points[(mode, code, role)] = {"vtune": vtune, "frequency": frequency,
+                                                  "amplitude": amplitude,
+                                                  "changes": changes(found)}
         return points
 
-    def sensitivities(self, points, code):
-        table = {"tail": [], "gate": [], "vbv": [], "vbb": [], "vdd": []}
-        for role in ("low", "peak", "high"):
-            vtune, results = points[(1, code, role)]
-            reference = {kind: None for kind in table}
-            for (kind, size), frequency, _ in results:
-                if kind == "none":
-                    for name in ("tail", "gate", "vdd"):
-                        reference[name] = frequency
-                elif kind in ("vbv", "vbb") and size == 0.0:
-                    reference[kind] = frequency
-            for (kind, size), frequency, _ in results:
-                if kind == "none" or size == 0.0:
-                    continue
-                if reference[kind] is None:
-                    raise BenchError(f"no reference run for the {kind} perturbation")
-                table[kind].append([vtune, size, (frequency - reference[kind]) / size])
-        return table
+    def forced(self, ops, peak):
+        """Frequency change with VBV forced up at code 0's peak-gain point, from two transients
+        that hold VBV from their operating point on, because the varactor gates follow VBV
+        through their 16 ns bias time constant, too slowly for a segment."""
+        frequencies = []
+        for index, shift in enumerate((0.0, FORCED)):
+            text, times = decks.forced_transient(self.header, self.circuit, self.root, 1, 0, peak,
+                                                 ops[1]["vbv"] + shift)
+            found = self.whole_circuit(f"tran_vbv_{index}", text, times, [("vbv", shift)])
+            frequencies.append(found[0][1])
+        return (frequencies[1] - frequencies[0]) / FORCED
 
-    def block_drives(self, ops, points, peak):
-        """Effective capacitance and conductance of each block at each measured point."""
-        drives = {}
+    def sensitivities(self, points, code, vbv):
+        table = {"tail": [], "gate": [], "vdd": [], "vbv": []}
+        swing = {"tail": [], "gate": []}
+        for role in ("low", "peak", "high"):
+            point = points[(1, code, role)]
+            for kind, size, frequency, amplitude in point["changes"]:
+                table[kind].append([point["vtune"], size, frequency])
+                if kind in swing:
+                    swing[kind].append([point["vtune"], size, amplitude])
+        if code == 0:
+            table["vbv"].append([points[(1, 0, "peak")]["vtune"], FORCED, vbv])
+        return table, swing
+
+    def block_drives(self, ops, points):
+        """Effective capacitance and conductance of each block at each measured point, and
+        again at the second amplitude and with each source that acts on the block."""
+        keys = {mode: [(mode, code, role) for code in range(4) for role in ("low", "peak", "high")]
+                for mode in (0, 1)}
+        drives = {key: {} for mode in (0, 1) for key in keys[mode]}
+
         for mode in (0, 1):
-            keys = [(mode, code, role) for code in range(4) for role in ("low", "peak", "high")]
-            runs = [(points[key][1][0][2], points[key][1][0][1]) for key in keys]
-            small = points[(mode, 0, "peak")][1][0][1]
+            small = points[(mode, 0, "peak")]["frequency"]
+            runs = []
+            for index, key in enumerate(keys[mode]):
+                amplitude, frequency = points[key]["amplitude"], points[key]["frequency"]
+                runs.append((f"pair_{index}", "pair", key, amplitude, frequency, 0.0, 0.0))
+                if mode == 1:
+                    runs.append((f"pair_{index}_high", "pair_high", key,
+                                 AMPLITUDE_RATIO * amplitude, frequency, 0.0, 0.0))
+                    runs.append((f"pair_{index}_tail", "pair_tail", key, amplitude, frequency,
+                                 TAIL[1], 0.0))
+                    runs.append((f"pair_{index}_gate", "pair_gate", key, amplitude, frequency,
+                                 0.0, GATE))
             name = f"pair_m{mode}"
             folder = os.path.join(self.folder, name)
             os.makedirs(folder, exist_ok=True)
-            spice.run(folder, name, decks.pair_block(self.header, self.blocks, mode, ops[mode],
-                                                     runs, small),
-                      ["pair_small.dat"] + [f"pair_{index}.dat" for index in range(len(runs))])
+            spice.run(folder, name,
+                      decks.pair_block(self.header, self.blocks, mode, ops[mode],
+                                       [(run[0], *run[3:]) for run in runs], small),
+                      ["pair_small.dat"] + [run[0] + ".dat" for run in runs])
             values = spice.echoed(folder, name)
             for key in ("pair_op_c", "pair_op_g", "pair_lf_g"):
                 if key not in values:
                     raise BenchError(f"{name}: no {key} in the log")
             small_c, small_g, _ = drive_result(folder, "pair_small", small)
             currents = []
-            for index, key in enumerate(keys):
-                c, g, common = drive_result(folder, f"pair_{index}", runs[index][1])
-                drives.setdefault(key, {})["pair"] = [c, g]
-                currents.append(common)
+            for label, entry, key, _, frequency, _, _ in runs:
+                c, g, common = drive_result(folder, label, frequency)
+                drives[key][entry] = [c, g]
+                if entry == "pair":
+                    currents.append(common)
             drives[("pair", mode)] = {"op": [values["pair_op_c"], values["pair_op_g"]],
                                       "small": [small_c, small_g], "lf_g": values["pair_lf_g"],
                                       "tail_current": float(np.mean(currents))}
 
+        def vbb_runs(prefix, block, selected):
+            runs = []
+            for index, key in enumerate(selected):
+                amplitude, frequency = points[key]["amplitude"], points[key]["frequency"]
+                runs.append((f"{prefix}_{index}", block, key, amplitude, frequency, 0.0))
+                if key[0] == 1:
+                    runs.append((f"{prefix}_{index}_high", block + "_high", key,
+                                 AMPLITUDE_RATIO * amplitude, frequency, 0.0))
+                    runs.append((f"{prefix}_{index}_vbb", block + "_vbb", key, amplitude,
+                                 frequency, VBB))
+            return runs
+
+        def collect(folder, runs):
+            for label, entry, key, _, frequency, _ in runs:
+                c, g, _ = drive_result(folder, label, frequency)
+                drives[key][entry] = [c, g]
+
         for code in range(4):
-            keys = [(mode, code, role) for mode in (0, 1) for role in ("low", "peak", "high")]
-            runs = [(points[key][1][0][2], points[key][1][0][1]) for key in keys]
+            selected = [key for mode in (0, 1) for key in keys[mode] if key[1] == code]
+            runs = vbb_runs("bank", "bank", selected)
             name = f"bank_c{code}"
             folder = os.path.join(self.folder, name)
             os.makedirs(folder, exist_ok=True)
-            spice.run(folder, name, decks.bank_block(self.header, self.blocks, code, ops[1], runs),
-                      [f"bank_{index}.dat" for index in range(len(runs))])
-            for index, key in enumerate(keys):
-                c, g, _ = drive_result(folder, f"bank_{index}", runs[index][1])
-                drives[key]["bank"] = [c, g]
+            spice.run(folder, name,
+                      decks.bank_block(self.header, self.blocks, code, ops[1],
+                                       [(run[0], *run[3:]) for run in runs]),
+                      [run[0] + ".dat" for run in runs])
+            collect(folder, runs)
 
-        keys = [(mode, code, role) for mode in (0, 1) for code in range(4)
-                for role in ("low", "peak", "high")]
-        runs = [(points[key][1][0][2], points[key][1][0][1]) for key in keys]
+        runs = vbb_runs("buffer", "buffer", keys[0] + keys[1])
         load = DIVIDER_LOAD + self.top_output_load()
         name = "buffer"
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        spice.run(folder, name, decks.buffer_block(self.header, self.netlist, ops[1], runs, load),
-                  [f"buffer_{index}.dat" for index in range(len(runs))])
-        for index, key in enumerate(keys):
-            c, g, _ = drive_result(folder, f"buffer_{index}", runs[index][1])
-            drives[key]["buffer"] = [c, g]
+        spice.run(folder, name,
+                  decks.buffer_block(self.header, self.netlist, ops[1],
+                                     [(run[0], *run[3:]) for run in runs], load),
+                  [run[0] + ".dat" for run in runs])
+        collect(folder, runs)
         return drives
 
     def top_output_load(self):
@@ -227,35 +298,39 @@ class Bench:
         return sum(loads) / max(len(loads), 1)
 
     def varactor_drives(self, ops, points, grid):
-        """The varactor at every grid point, at the amplitude and frequency measured nearby."""
+        """The varactor at every grid point, at the amplitude and frequency measured nearby,
+        and in high-current mode again at a second amplitude and with its gates shifted."""
         tables = {}
         for mode in (0, 1):
             for code in range(4):
                 measured = [points[(mode, code, role)] for role in ("low", "peak", "high")]
-                vtunes = [vtune for vtune, _ in measured]
-                amplitude = [results[0][2] for _, results in measured]
-                frequency = [results[0][1] for _, results in measured]
+                vtunes = [point["vtune"] for point in measured]
+                amplitude = [point["amplitude"] for point in measured]
+                frequency = [point["frequency"] for point in measured]
                 runs = []
                 for index, vtune in enumerate(grid):
-                    drive = (model.interpolate(vtunes, amplitude, vtune),
-                             model.interpolate(vtunes, frequency, vtune))
-                    runs.append((f"var_{index}", vtune, 0.0) + drive)
+                    swing = model.interpolate(vtunes, amplitude, vtune)
+                    drive = model.interpolate(vtunes, frequency, vtune)
+                    runs.append((f"var_{index}", "c", vtune, 0.0, swing, drive))
                     if mode == 1:
-                        runs.append((f"var_{index}_shift", vtune, GATE_SHIFT) + drive)
+                        runs.append((f"var_{index}_high", "c_high", vtune, 0.0,
+                                     AMPLITUDE_RATIO * swing, drive))
+                        runs.append((f"var_{index}_shift", "c_shift", vtune, GATE_SHIFT, swing,
+                                     drive))
                 name = f"varactor_m{mode}_c{code}"
                 folder = os.path.join(self.folder, name)
                 os.makedirs(folder, exist_ok=True)
-                spice.run(folder, name, decks.varactor_block(self.header, self.blocks, ops[mode],
-                                                             runs),
-                          [label + ".dat" for label, *_ in runs])
+                spice.run(folder, name,
+                          decks.varactor_block(self.header, self.blocks, ops[mode],
+                                               [(run[0], *run[2:]) for run in runs]),
+                          [run[0] + ".dat" for run in runs])
                 rows = {}
-                for label, vtune, shift, _, drive_frequency in runs:
-                    c, g, _ = drive_result(folder, label, drive_frequency)
+                for label, entry, vtune, _, _, drive in runs:
+                    c, g, _ = drive_result(folder, label, drive)
                     row = rows.setdefault(vtune, {"vtune": vtune})
-                    if shift:
-                        row["c_shift"] = c
-                    else:
-                        row["c"], row["g"] = c, g
+                    row[entry] = c
+                    if entry == "c":
+                        row["g"] = g
                 tables[(mode, code)] = [rows[vtune] for vtune in grid]
         return tables
 
@@ -282,8 +357,9 @@ class Bench:
         ops = self.operating_points()
         peak, cv = self.peak_gain(ops[1])
         grid = sorted(set(GRID) | {peak})
-        points = self.transients(ops, peak)
-        drives = self.block_drives(ops, points, peak)
+        points = self.transients(peak)
+        vbv = self.forced(ops, peak)
+        drives = self.block_drives(ops, points)
         varactor = self.varactor_drives(ops, points, grid)
         noise_record, supply, vtune_c = self.noise(ops, peak)
 
@@ -294,18 +370,20 @@ class Bench:
             for code in range(4):
                 rows = []
                 for role in ("low", "peak", "high"):
-                    vtune, results = points[(mode, code, role)]
-                    entry = {"vtune": vtune, "frequency": results[0][1],
-                             "amplitude": results[0][2]}
+                    point = points[(mode, code, role)]
+                    entry = {"vtune": point["vtune"], "frequency": point["frequency"],
+                             "amplitude": point["amplitude"]}
                     entry.update(drives[(mode, code, role)])
                     rows.append(entry)
                 record = {"points": rows, "varactor": varactor[(mode, code)]}
                 if mode == 1:
-                    record["sensitivity"] = self.sensitivities(points, code)
+                    record["sensitivity"], record["amplitude_sensitivity"] = \
+                        self.sensitivities(points, code, vbv)
                 codes[str(code)] = record
             modes[str(mode)] = {"codes": codes, "tail_current": pair["tail_current"],
                                 "pair_op": pair["op"], "pair_small": pair["small"],
                                 "pair_lf_g": pair["lf_g"]}
+        op = ops[1]
         return {
             "corner": self.env["SIGNOFF_CORNER"],
             "temperature": float(self.env["SIGNOFF_TEMP"]),
@@ -316,6 +394,12 @@ class Bench:
             "core_wiring_capacitance": self.core.wiring_capacitance(),
             "lead_capacitance": self.top.lead_capacitance,
             "gate_shift": GATE_SHIFT,
+            "amplitude_ratio": AMPLITUDE_RATIO,
+            "tail_step": TAIL[1],
+            "gate_step": GATE,
+            "vbb_step": VBB,
+            "supply_to_bias": {"vbv": (op["vbv_raised"] - op["vbv"]) / SUPPLY,
+                               "vbb": (op["vbb_raised"] - op["vbb"]) / SUPPLY},
             "peak_vtune": peak,
             "grid": grid,
             "cv": cv,
@@ -326,6 +410,21 @@ class Bench:
             "vtune_capacitance": vtune_c,
         }
 
+    def knee(self, results):
+        """The whole circuit's tail sensitivity where the model's is largest in code 0."""
+        rows = results["phase_noise"]["0"]
+        row = max(rows, key=lambda entry: abs(entry["sensitivity"]["tail"]))
+        found = self.segmented("tran_knee", 1, 0, row["vtune"], KNEE_CASES)
+        steps = [[size, frequency] for kind, size, frequency, _ in changes(found)]
+        return {"code": 0, "vtune": row["vtune"], "model": row["sensitivity"]["tail"],
+                "transistors": steps}
+
+
+def knee_error(knee):
+    """Error of the model's tail sensitivity at the knee against the larger step's."""
+    size, transistors = max(knee["transistors"], key=lambda entry: abs(entry[0]))
+    return 100 * abs(knee["model"] - transistors) / abs(transistors)
+
 
 def figures(inputs, results):
     """The name = number lines that the sign-off reads, and the lines that explain them."""
@@ -334,17 +433,35 @@ def figures(inputs, results):
     pair = inputs["modes"]["1"]
     small, op = pair["pair_small"][0], pair["pair_op"][0]
     lines.append(f"pair_small_drive_error_pct = {100 * abs(small - op) / op:.4f}")
-    worst = results["worst"]
-    code = str(worst["code"])
-    measured = inputs["modes"]["1"]["codes"][code]["sensitivity"]["vbv"]
+    measured = inputs["modes"]["1"]["codes"]["0"]["sensitivity"]["vbv"]
     if measured:
-        peak = max(measured, key=lambda entry: abs(entry[1]))
-        row = next(row for row in results["phase_noise"][code] if abs(row["vtune"] - peak[0]) < 1e-9)
-        lines.append(f"vbv_slope_ratio = {row['vbv_slope'] / peak[2]:.4f}")
+        vtune, _, value = measured[0]
+        row = next(row for row in results["phase_noise"]["0"] if abs(row["vtune"] - vtune) < 1e-9)
+        lines.append(f"vbv_slope_ratio = {row['vbv_slope'] / value:.4f}")
+    worst = results["worst"]
     lines.append(f"pn_worst_code = {worst['code']}")
     lines.append(f"pn_worst_vtune_v = {worst['vtune']:.3f}")
     for name, value in worst["parts"].items():
         lines.append(f"pn_{name}_dbc = {value:.2f}")
+
+    # the physical path against the whole circuit at the perturbed points
+    for kind in ("tail", "gate"):
+        rows = [row for row in results["sensitivity_check"] if row["kind"] == kind]
+        far = max(rows, key=lambda row: abs(math.log(abs(row["ratio"])))
+                  if row["ratio"] and math.isfinite(row["ratio"]) else math.inf)
+        lines.append(f"{kind}_ratio_worst = {far['ratio']:.4f}")
+        lines.append(f"# {kind}: worst at code {far['code']}, VTUNE {far['vtune']:.2f} V, model "
+                     f"{far['model'] / 1e9:.2f}, transistors {far['transistors'] / 1e9:.2f} "
+                     f"MHz per {'mA' if kind == 'tail' else 'mV'}")
+    knee = results["knee"]
+    lines.append(f"tail_knee_error_pct = {knee_error(knee):.3f}")
+    lines.append(f"tail_knee_vtune_v = {knee['vtune']:.3f}")
+    lines.append(f"tail_knee_model_mhz_per_ma = {knee['model'] / 1e9:.3f}")
+    for size, value in knee["transistors"]:
+        lines.append(f"tail_knee_{size * 1e6:.0f}ua_mhz_per_ma = {value / 1e9:.3f}")
+    line = " ".join(f"{row['vtune']:.2f}:{row['sensitivity']['tail'] / 1e9:.1f}"
+                    for row in results["phase_noise"]["0"])
+    lines.append(f"# model tail sensitivity of code 0 (VTUNE:MHz/mA) {line}")
     return lines
 
 
@@ -357,6 +474,10 @@ def main():
         with open(os.path.join(env["SIGNOFF_DIR"], "inputs.json"), "w") as handle:
             json.dump(inputs, handle, indent=1)
         results = model.build(inputs)
+        inputs["knee"] = bench.knee(results)
+        results["knee"] = dict(inputs["knee"], error_pct=knee_error(inputs["knee"]))
+        with open(os.path.join(env["SIGNOFF_DIR"], "inputs.json"), "w") as handle:
+            json.dump(inputs, handle, indent=1)
         with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as handle:
             json.dump(results, handle, indent=1)
     except (BenchError, netlist.NetlistError, spice.SimulationError, fourier.FourierError,

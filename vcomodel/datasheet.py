@@ -164,12 +164,16 @@ def noise_plot(run, worst, path):
     save(figure, axes, "L(f) (dBc/Hz)", path, panel=1, fontsize=5, loc="upper right")
 
 
-def pushing(inputs, code):
-    """DC pushing and VBV's sensitivity at the peak-gain point in Hz/V, and VBV's share of VDD
-    at low frequency and at 1 MHz."""
+def pushing(inputs, model, code):
+    """At the peak-gain point in Hz/V: the direct paths from VDD, VBV's sensitivity, and VBV's
+    share of VDD at low frequency and at 1 MHz."""
     table = inputs["modes"]["1"]["codes"][code]["sensitivity"]
-    supply = max(table["vdd"], key=lambda entry: abs(entry[1]))[2]
-    vbv = max(table["vbv"], key=lambda entry: abs(entry[1]))[2]
+    direct = max(table["vdd"], key=lambda entry: abs(entry[1]))[2]
+    peak = inputs["peak_vtune"]
+    rows = [row for row in model["phase_noise"][code] if abs(row["vtune"] - peak) < 1e-9]
+    if not rows:
+        raise DatasheetError(f"the model has no row at the peak-gain point of code {code}")
+    vbv = rows[0]["vbv_slope"]
     gain = inputs["supply_to_vbv"]
     low, at_offset = gain["gain"][0], None
     for frequency, value in zip(gain["frequency"], gain["gain"]):
@@ -177,7 +181,7 @@ def pushing(inputs, code):
             at_offset = value
     if at_offset is None:
         raise DatasheetError("the supply-to-VBV transfer stops short of 1 MHz")
-    return supply, vbv, low, at_offset
+    return direct, vbv, low, at_offset
 
 
 def drift(run, cold, hot):
@@ -286,17 +290,17 @@ def write(run, folder, out):
               "(MHz/V) | direct paths (MHz/V) |", "|---|---|---|---|---|"]
     inputs = run.models["tt"]["inputs"]
     for code in sorted(inputs["modes"]["1"]["codes"]):
-        dc, vbv, low, at_offset = pushing(inputs, code)
-        lines.append(f"| {code} | {dc / 1e6:.0f} | {vbv * low / 1e6:.0f} | "
-                     f"{vbv * at_offset / 1e6:.1f} | {(dc - vbv * low) / 1e6:.0f} |")
-    lines += ["", "Pushing is taken at tt at the peak-gain VTUNE in high-current mode, from "
-              "whole-circuit transients with VDD raised by 10 and 30 mV and with VBV forced 5 and "
-              f"15 mV up. VBV follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at "
-              "1 MHz behind its 22 pF decoupling (.ac of the held core), so nearly all of the DC "
-              "pushing arrives through VBV, and a supply ripple at 1 MHz reaches the frequency "
-              "mainly through the direct paths, the difference of the first two columns, whose "
-              "sign and size are only as good as that difference. Transistors on the extracted "
-              f"core, {source}.", ""]
+        direct, vbv, low, at_offset = pushing(inputs, run.models["tt"]["model"], code)
+        lines.append(f"| {code} | {(direct + vbv * low) / 1e6:.0f} | {vbv * low / 1e6:.0f} | "
+                     f"{vbv * at_offset / 1e6:.1f} | {direct / 1e6:.0f} |")
+    lines += ["", "Pushing is taken at tt at the peak-gain VTUNE in high-current mode. The direct "
+              "paths come from a whole-circuit transient on the extracted core with VDD stepped "
+              "up by 30 mV, over which VBV, VBB and the tail gate hold on their decoupling. VBV's "
+              "sensitivity is the model's, from the varactor driven with its gates 10 mV higher, "
+              f"and VBV follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at 1 MHz "
+              "behind its 22 pF decoupling (.ac of the held core). Nearly all of the DC pushing "
+              "arrives through VBV, and a supply ripple at 1 MHz reaches the frequency mainly "
+              f"through the direct paths. From the model bench of the {source}.", ""]
     ss = drift(run, "ss_cold", "ss_hot")
     ff = drift(run, "ff_cold", "ff_hot")
     lines += [f"At fixed VTUNE and code, the frequency moves by {ss[0]:.0f} to {ss[1]:.0f} ppm/K "
@@ -368,9 +372,11 @@ NOISE_BASIS = [
     "White noise enters Leeson's equation through a noise factor: the pair's noise near the "
     "carrier at the zero crossings, 2 gamma I / (pi V0 G), and the tail's near twice the "
     "carrier, 16 / (9 pi^2) S / (4 kT G). Every low-frequency source enters as frequency "
-    "modulation, L = s^2 S / (2 fm^2), where s is the frequency's sensitivity from small "
-    "perturbations of the whole circuit in transient (tail current, a gate offset on one pair "
-    "device, VBB) or, for the varactor gates, from the varactor driven at the tank's swing. "
+    "modulation, L = s^2 S / (2 fm^2), where s is the frequency's sensitivity at each grid point. "
+    "For the tail current, a gate offset on one pair device and VBB, s is the tank's df/dC times "
+    "the blocks' own capacitance change with the source plus their change with the swing times "
+    "the swing's change with the source, which whole-circuit transients give at three VTUNE "
+    "points. For the varactor gates it comes from the varactor driven with its gates shifted. "
     "The tank's swing and frequency come from the whole circuit's transients. The supply is "
     "taken as quiet; the pushing table gives what its noise would add.", "",
 ]

@@ -1,13 +1,18 @@
 """Decks of the model bench: the whole circuit and its blocks at one corner."""
 
-# whole-circuit transient: 5 ps steps, kept from SAVE_FROM, measured over the last WINDOW
-TRAN_STOP = 60e-9
-SAVE_FROM = 38e-9
-WINDOW = 20e-9
+# whole-circuit transients: 5 ps steps, a start-up, then one segment per perturbation, each
+# measured over its last part
+START = 25e-9
+START_WINDOW = 8e-9
+SEGMENT = 12e-9
+SEGMENT_WINDOW = 5e-9
+EDGE = 20e-12
 
-# block drives: settle past the 16 ns gate and bank bias time constants, then whole cycles
-DRIVE_SETTLE = 60e-9
-DRIVE_CYCLES = 8
+# block drives: whole cycles after a settling time. The varactor gates' 16 ns bias time constant
+# needs 26 ns to within 0.1 fF; the pair, the bank and the buffer input read the same after 10 ns.
+VARACTOR_SETTLE = 26e-9
+BLOCK_SETTLE = 10e-9
+DRIVE_CYCLES = 6
 DRIVE_STEPS = 64
 
 SETUP = """set num_threads=1
@@ -24,29 +29,30 @@ def preamble(title, header, netlist, root, top=True):
     return "\n".join(lines) + "\n"
 
 
-def circuit(root, mode, code, vtune, forced):
-    """cievco24 in its bench fixture with the perturbation sources, all idle."""
-    return f""".param iss1_en={mode} band0={code % 2} band1={code // 2}
+def circuit(root, mode, code, vtune, sources, forced=None):
+    """cievco24 in its bench fixture with the perturbation sources; sources maps each of
+    imdltail, vmdlgate and vmdlvdd to its SPICE value, and forced holds VBV at a value."""
+    text = f""".param iss1_en={mode} band0={code % 2} band1={code // 2}
 .include {root}/benches/drivers.sp
-XDUT vdd 0 iref vtune band1 band0 iss_en iss_1_en outp outn cievco24
+XDUT vdd_dut 0 iref vtune band1 band0 iss_en iss_1_en outp outn cievco24
 CLP outp 0 200f
 CLN outn 0 200f
 VEN iss_en_drv 0 {{vdd}}
 VVT vtune_drv 0 {vtune}
-* perturbations: tail current, gate offset of the pair device on TANKP, forced bias nodes
-IMDLTAIL xdut.xcore.tail 0 dc 0
-VMDLGATE xdut.xcore.mdl_pair_gate xdut.tankn dc 0
-RMDLVBV xdut.xcore.vbv mdl_vbv 1e12
-VMDLVBV mdl_vbv 0 dc {forced['vbv']}
-RMDLVBB xdut.vbb mdl_vbb 1e12
-VMDLVBB mdl_vbb 0 dc {forced['vbb']}
+* perturbations: tail current, gate offset of the pair device on TANKP, supply step
+IMDLTAIL xdut.xcore.tail 0 {sources.get('imdltail', 'dc 0')}
+VMDLGATE xdut.xcore.mdl_pair_gate xdut.tankn {sources.get('vmdlgate', 'dc 0')}
+VMDLVDD vdd_dut vdd {sources.get('vmdlvdd', 'dc 0')}
 """
+    if forced is not None:
+        text += f"RMDLVBV xdut.xcore.vbv mdl_vbv 1e-3\nVMDLVBV mdl_vbv 0 dc {forced:.6f}\n"
+    return text
 
 
-def operating_point(header, netlist, root, mode):
-    forced = {"vbv": 0, "vbb": 0}
+def operating_point(header, netlist, root, mode, vdd, supply_step):
+    """The operating point, and VBV and VBB again with the supply raised by supply_step."""
     return (preamble("cievco24 model: operating point", header, netlist, root)
-            + circuit(root, mode, 0, 0.9, forced)
+            + circuit(root, mode, 0, 0.9, {})
             + f""".control
 {SETUP}op
 let vbv = v(xdut.xcore.vbv)
@@ -59,62 +65,85 @@ echo "vbb = $&vbb"
 echo "iref = $&iref"
 echo "tank = $&tank"
 echo "tail = $&tail"
+alter vmdlvdd dc = {supply_step:.6f}
+op
+let vbv_raised = v(xdut.xcore.vbv)
+let vbb_raised = v(xdut.vbb)
+echo "vbv_raised = $&vbv_raised"
+echo "vbb_raised = $&vbb_raised"
 .endc
 .end
 """)
 
 
-# the idle state of every perturbation source, and what each case changes
-IDLE = {"imdltail": "dc = 0", "vmdlgate": "dc = 0", "rmdlvbv": "= 1e12", "rmdlvbb": "= 1e12"}
+# the source that each perturbation steps
+SOURCES = {"tail": "imdltail", "gate": "vmdlgate", "vdd": "vmdlvdd"}
 
 
-def case_lines(case, op, vdd):
-    """alter lines that set one case: (kind, size); kind none, tail, gate, vbv, vbb, vdd."""
-    kind, size = case
-    settings = dict(IDLE)
-    settings["vmdlvbv"] = f"dc = {op['vbv']:.6f}"
-    settings["vmdlvbb"] = f"dc = {op['vbb']:.6f}"
-    settings["vdd"] = f"dc = {vdd}"
-    if kind == "tail":
-        settings["imdltail"] = f"dc = {size:.6e}"
-    elif kind == "gate":
-        settings["vmdlgate"] = f"dc = {size:.6e}"
-    elif kind in ("vbv", "vbb"):
-        # VBB moves VBV through one divider unit at DC, but not past VBV's decoupling at the
-        # offsets that matter, so VBV stays held while VBB moves
-        settings["rmdlvbv"] = "= 1e-3"
-        settings["rmdl" + kind] = "= 1e-3"
-        settings["vmdl" + kind] = f"dc = {op[kind] + size:.6f}"
-    elif kind == "vdd":
-        settings["vdd"] = f"dc = {vdd + size:.6f}"
-    elif kind != "none":
-        raise ValueError(f"unknown perturbation {kind}")
-    return "\n".join(f"alter {name} {value}" for name, value in settings.items())
+def schedule(cases):
+    """Start and stop time of each segment; the first case runs from the start-up."""
+    times = []
+    start = 0.0
+    for index, _ in enumerate(cases):
+        stop = start + (START if index == 0 else SEGMENT)
+        times.append((start, stop))
+        start = stop
+    return times
 
 
-def transients(header, netlist, root, mode, code, vtune, op, vdd, cases):
-    """One deck that runs every case at one operating point; case k writes tran_k.dat."""
-    forced = {"vbv": f"{op['vbv']:.6f}", "vbb": f"{op['vbb']:.6f}"}
-    body = []
-    for index, case in enumerate(cases):
-        body.append(f"""{case_lines(case, op, vdd)}
-tran 5p {TRAN_STOP} {SAVE_FROM} 5p
-let vdiff = v(xdut.tankp) - v(xdut.tankn)
-wrdata tran_{index}.dat vdiff
-destroy all""")
-    return (preamble("cievco24 model: whole-circuit transients", header, netlist, root)
-            + circuit(root, mode, code, vtune, forced)
+def stepped(values, times):
+    """A PWL that holds values[k] over segment k, with short edges between."""
+    points = [f"0 {values[0]:.6e}"]
+    for (start, _), before, after in zip(times[1:], values, values[1:]):
+        if after != before:
+            points.append(f"{start:.6e} {before:.6e}")
+            points.append(f"{start + EDGE:.6e} {after:.6e}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def transients(header, netlist, root, mode, code, vtune, cases):
+    """One transient at one operating point that steps through the cases, (kind, size) with
+    kind none, tail, gate or vdd; it writes tran.dat. Returns the deck and the schedule."""
+    times = schedule(cases)
+    sources = {}
+    for kind, source in SOURCES.items():
+        values = [size if case_kind == kind else 0.0 for case_kind, size in cases]
+        if any(values):
+            sources[source] = stepped(values, times)
+    for case_kind, _ in cases:
+        if case_kind not in SOURCES and case_kind != "none":
+            raise ValueError(f"unknown perturbation {case_kind}")
+    return _transient(header, netlist, root, mode, code, vtune, sources, None, times), times
+
+
+def forced_transient(header, netlist, root, mode, code, vtune, vbv):
+    """A transient with VBV forced from the operating point on; it writes tran.dat."""
+    times = schedule([("vbv", 0.0)])
+    return _transient(header, netlist, root, mode, code, vtune, {}, vbv, times), times
+
+
+def _transient(header, netlist, root, mode, code, vtune, sources, forced, times):
+    stop = times[-1][1]
+    save_from = START - START_WINDOW
+    return (preamble("cievco24 model: whole-circuit transient", header, netlist, root)
+            + circuit(root, mode, code, vtune, sources, forced)
             + "* a few mV of differential charge at 1 ns starts the symmetric circuit\n"
             + "IKICK xdut.tankn xdut.tankp PWL(0 0 1n 0 1.02n 200u 1.04n 200u 1.06n 0)\n"
-            + f".control\n{SETUP}save v(xdut.tankp) v(xdut.tankn)\n"
-            + "\n".join(body) + "\n.endc\n.end\n")
+            + f""".control
+{SETUP}save v(xdut.tankp) v(xdut.tankn)
+tran 5p {stop:.6e} {save_from:.6e} 5p
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+wrdata tran.dat vdiff
+.endc
+.end
+""")
 
 
-def drive_lines(amplitude, frequency, tank, label, extra=""):
+def drive_lines(amplitude, frequency, tank, label, extra="", settle=BLOCK_SETTLE):
     """A differential tank sinusoid of peak amplitude (differential) at frequency, recorded."""
     period = 1.0 / frequency
     step = period / DRIVE_STEPS
-    stop = DRIVE_SETTLE + DRIVE_CYCLES * period
+    stop = settle + DRIVE_CYCLES * period
     start = stop - (DRIVE_CYCLES + 0.5) * period
     half = amplitude / 2
     return f"""alter @vtp[sin] = [ {tank:.6f} {half:.6e} {frequency:.6e} 0 0 0 ]
@@ -141,11 +170,13 @@ echo "{name}_g = $&gvalue"
 destroy all"""
 
 
-def pair_block(header, blocks, mode, op, points, small_frequency):
-    """The pair and its tail unit: small signal, small drive, then each point's drive."""
-    drives = [drive_lines(2e-3, small_frequency, op["tank"], "pair_small")]
-    for index, (amplitude, frequency) in enumerate(points):
-        drives.append(drive_lines(amplitude, frequency, op["tank"], f"pair_{index}"))
+def pair_block(header, blocks, mode, op, drives, small_frequency):
+    """The pair and its tail unit: small signal, a small drive, then each drive, given as
+    (label, amplitude, frequency, tail current added, gate offset)."""
+    lines = [drive_lines(2e-3, small_frequency, op["tank"], "pair_small")]
+    for label, amplitude, frequency, tail, gate in drives:
+        extra = f"alter imdltail dc = {tail:.6e}\nalter vmdlgate dc = {gate:.6e}\n"
+        lines.append(drive_lines(amplitude, frequency, op["tank"], label, extra))
     return (preamble("cievco24 model: pair and tail driven by a tank sinusoid", header, blocks,
                      "", top=False)
             + f"""VDD vdd 0 {{vdd}}
@@ -157,18 +188,25 @@ REN en_drv en 200
 VEN1 en1_drv 0 {{vdd*{mode}}}
 REN1 en1_drv en1 1k
 {tank_sources(op['tank'])}XPAIR tankp tankn iref en en1 vdd 0 mdl_pair
+IMDLTAIL xpair.tail 0 dc 0
+VMDLGATE xpair.mdl_pair_gate tankn dc 0
 .control
 {SETUP}ac lin 1 {small_frequency:.6e} {small_frequency:.6e}
 {SMALL_SIGNAL.format(name='pair_op', frequency=f'{small_frequency:.6e}')}
 ac lin 1 10e6 10e6
 {SMALL_SIGNAL.format(name='pair_lf', frequency='10e6')}
 save v(tankp) v(tankn) i(vtp) i(vtn)
-""" + "\n".join(drives) + "\n.endc\n.end\n")
+""" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
-def bank_block(header, blocks, code, op, points):
-    drives = [drive_lines(amplitude, frequency, op["tank"], f"bank_{index}")
-              for index, (amplitude, frequency) in enumerate(points)]
+def vbb_drives(op, drives):
+    """Drive lines with VBB set for each, (label, amplitude, frequency, VBB offset)."""
+    return [drive_lines(amplitude, frequency, op["tank"], label,
+                        f"alter vbb dc = {op['vbb'] + shift:.6f}\n")
+            for label, amplitude, frequency, shift in drives]
+
+
+def bank_block(header, blocks, code, op, drives):
     return (preamble("cievco24 model: bank driven by a tank sinusoid", header, blocks, "",
                      top=False)
             + f"""VDD vdd 0 {{vdd}}
@@ -180,12 +218,10 @@ RB1 band1_drv band1 1k
 {tank_sources(op['tank'])}XBANK tankp tankn band0 band1 vbb vdd 0 mdl_bank
 .control
 {SETUP}save v(tankp) v(tankn) i(vtp) i(vtn)
-""" + "\n".join(drives) + "\n.endc\n.end\n")
+""" + "\n".join(vbb_drives(op, drives)) + "\n.endc\n.end\n")
 
 
-def buffer_block(header, netlist, op, points, load):
-    drives = [drive_lines(amplitude, frequency, op["tank"], f"buffer_{index}")
-              for index, (amplitude, frequency) in enumerate(points)]
+def buffer_block(header, netlist, op, drives, load):
     return (preamble("cievco24 model: buffer input driven by a tank sinusoid", header, netlist,
                      "", top=False)
             + f"""VDD vdd 0 {{vdd}}
@@ -198,7 +234,7 @@ CLN outn 0 {load:.6e}
 {tank_sources(op['tank'])}XBUF tankp tankn iref vbb en outp outn vdd 0 vco_buffer
 .control
 {SETUP}save v(tankp) v(tankn) i(vtp) i(vtn)
-""" + "\n".join(drives) + "\n.endc\n.end\n")
+""" + "\n".join(vbb_drives(op, drives)) + "\n.endc\n.end\n")
 
 
 def varactor_cv(header, blocks, op, grid, frequency):
@@ -221,7 +257,8 @@ def varactor_block(header, blocks, op, runs):
     drives = []
     for label, vtune, shift, amplitude, frequency in runs:
         extra = f"alter vtune dc = {vtune:.6f}\nalter vvbv dc = {op['vbv'] + shift:.6f}\n"
-        drives.append(drive_lines(amplitude, frequency, op["tank"], label, extra))
+        drives.append(drive_lines(amplitude, frequency, op["tank"], label, extra,
+                                  VARACTOR_SETTLE))
     return (preamble("cievco24 model: varactor driven by a tank sinusoid", header, blocks, "",
                      top=False)
             + f"""VVBV vbv 0 {op['vbv']:.6f}

@@ -11,6 +11,14 @@ SPECTRUM = np.logspace(4, 7, 31)
 MODES = ("0", "1")
 CODES = ("0", "1", "2", "3")
 BLOCKS = ("pair", "bank", "buffer")
+SOURCES = ("tail", "gate", "vbb")
+
+# blocks on which a source acts at a fixed swing: (block, its perturbed drive, the step's key)
+DIRECT = {
+    "tail": [("pair", "pair_tail", "tail_step")],
+    "gate": [("pair", "pair_gate", "gate_step")],
+    "vbb": [("bank", "bank_vbb", "vbb_step"), ("buffer", "buffer_vbb", "vbb_step")],
+}
 
 CONTRIBUTORS = {
     "tank": "tank loss, thermal",
@@ -100,7 +108,7 @@ class Model:
         """A measured quantity between the measured points, linear in VTUNE."""
         points = self.points(mode, code)
         vtunes = [finite(need(point, "vtune", "point"), "VTUNE") for point in points]
-        if key in BLOCKS:
+        if key in BLOCKS or key.split("_")[0] in BLOCKS:
             values = [need(point, key, "point") for point in points]
             capacitance = [finite(value[0], f"{key} capacitance") for value in values]
             conductance = [finite(value[1], f"{key} conductance") for value in values]
@@ -160,17 +168,100 @@ class Model:
 
     # phase noise
 
-    def sensitivity(self, code, kind, vtune):
-        """Hz per unit of a low-frequency source, from the perturbation runs, linear in VTUNE."""
-        table = need(need(self.code_record("1", code), "sensitivity", f"code {code}"), kind,
-                     "sensitivity")
+    def measured_sensitivity(self, code, table_name, kind):
+        """{VTUNE: value} of a whole-circuit perturbation, the largest step at each point."""
+        table = need(need(self.code_record("1", code), table_name, f"code {code}"), kind,
+                     table_name)
         largest = {}
         for entry in table:
+            if not isinstance(entry, (list, tuple)) or len(entry) != 3:
+                raise ModelError(f"code {code} {table_name} {kind}: garbled entry {entry!r}")
             point, size, value = (finite(item, kind) for item in entry)
+            if size == 0:
+                raise ModelError(f"code {code} {table_name} {kind}: a step of zero")
             if point not in largest or abs(size) > abs(largest[point][0]):
                 largest[point] = (size, value)
-        points = sorted(largest)
-        return interpolate(points, [largest[point][1] for point in points], vtune)
+        return {point: value for point, (size, value) in largest.items()}
+
+    def point_slope(self, code, block, changed, step, vtune):
+        """(C of the changed drive - C of the block) / step at the measured points, in VTUNE."""
+        points = self.points("1", code)
+        vtunes, slopes = [], []
+        for point in points:
+            base = finite(need(point, block, "point")[0], f"{block} capacitance")
+            other = finite(need(point, changed, "point")[0], f"{changed} capacitance")
+            size = step(point) if callable(step) else step
+            vtunes.append(finite(point["vtune"], "VTUNE"))
+            slopes.append((other - base) / size)
+        return interpolate(vtunes, slopes, vtune)
+
+    def step(self, key):
+        return positive(need(self.inputs, key, "inputs"), key)
+
+    def swing_capacitance(self, code, vtune):
+        """dC/dA of the whole tank at one grid point, from each block at a second amplitude."""
+        ratio = positive(need(self.inputs, "amplitude_ratio", "inputs"), "amplitude ratio")
+        if ratio == 1:
+            raise ModelError("the second drive amplitude equals the first")
+        row = self.varactor("1", code, vtune)
+        amplitude = self.measured("1", code, "amplitude", vtune)
+        high = finite(need(row, "c_high", "varactor"), "varactor capacitance at the second swing")
+        total = (high - row["c"]) / ((ratio - 1) * amplitude)
+        for block in BLOCKS:
+            total += self.point_slope(code, block, block + "_high",
+                                      lambda point: (ratio - 1) * positive(point["amplitude"],
+                                                                           "amplitude"), vtune)
+        return total
+
+    def amplitude_slope(self, code, kind, row):
+        """dA/dx: from the whole circuit for the tail and the gate, and for VBB from the loss
+        that it adds to the bank and the buffer, since the swing of a current-driven tank goes
+        as 1/G."""
+        if kind != "vbb":
+            table = self.measured_sensitivity(code, "amplitude_sensitivity", kind)
+            points = sorted(table)
+            if len(points) < 2:
+                raise ModelError(f"code {code}: {kind} amplitude changes at fewer than two points")
+            return interpolate(points, [table[point] for point in points], row["vtune"])
+        step = self.step("vbb_step")
+        conductance = 0.0
+        for block in ("bank", "buffer"):
+            points = self.points("1", code)
+            vtunes = [point["vtune"] for point in points]
+            values = [(finite(need(point, block + "_vbb", "point")[1], "conductance")
+                       - finite(point[block][1], "conductance")) / step for point in points]
+            conductance += interpolate(vtunes, values, row["vtune"])
+        return -row["amplitude"] * conductance / row["conductance"]
+
+    def sensitivity(self, code, kind, row):
+        """Hz per unit of a low-frequency source at one grid point: df/dC times the direct
+        change of the blocks' capacitance plus the change through the swing."""
+        vtune = row["vtune"]
+        direct = 0.0
+        for block, changed, key in DIRECT[kind]:
+            direct += self.point_slope(code, block, changed, self.step(key), vtune)
+        swing = self.swing_capacitance(code, vtune) * self.amplitude_slope(code, kind, row)
+        slope = tank.frequency_slope(self.inductance, self.resistance, row["capacitance"])
+        return {"total": slope * (direct + swing), "direct": slope * direct,
+                "swing": slope * swing}
+
+    def check(self, table):
+        """The model's tail and gate sensitivities against the whole circuit's at the points
+        where the whole circuit was perturbed."""
+        rows = []
+        for code in CODES:
+            model_rows = {round(row["vtune"], 6): row for row in table[code]}
+            for kind in ("tail", "gate"):
+                measured = self.measured_sensitivity(code, "sensitivity", kind)
+                for vtune, value in sorted(measured.items()):
+                    row = model_rows.get(round(vtune, 6))
+                    if row is None:
+                        raise ModelError(f"code {code}: {vtune:.3f} V is not a grid point")
+                    model = row["sensitivity"][kind]
+                    rows.append({"code": int(code), "vtune": vtune, "kind": kind,
+                                 "model": model, "transistors": value,
+                                 "ratio": model / value if value else math.inf})
+        return rows
 
     def noise_parts(self, code, row, offset):
         """Phase noise of each contributor, as power ratios, at one point of the tuning curve."""
@@ -194,18 +285,18 @@ class Model:
                  "tail_2f0": thermal * tail_factor}
 
         # low-frequency sources as frequency modulation
-        vtune = row["vtune"]
-        parts["tail_fm"] = noise.modulation(self.sensitivity(code, "tail", vtune),
+        sensitivity = row["sensitivity"]
+        parts["tail_fm"] = noise.modulation(sensitivity["tail"],
                                             spectrum_at(record, "tail", offset), offset)
         # flicker referred to the gate: S_id / gm^2 for each device, gm = 2 G0
         gate_density = 2 * spectrum_at(record, "pair", offset) / (2 * transconductance) ** 2
-        parts["pair_flicker_fm"] = 2 * noise.modulation(self.sensitivity(code, "gate", vtune),
+        parts["pair_flicker_fm"] = 2 * noise.modulation(sensitivity["gate"],
                                                         gate_density, offset)
         # each gate moves half as far in frequency as VBV, which moves both; the sum of the
         # gate voltages holds both resistors and the divider with their correlation
         parts["gates_fm"] = noise.modulation(row["vbv_slope"] / 2,
                                              spectrum_at(record, "gates", offset), offset)
-        parts["vbb_fm"] = noise.modulation(self.sensitivity("0", "vbb", vtune),
+        parts["vbb_fm"] = noise.modulation(sensitivity["vbb"],
                                            spectrum_at(record, "vbb", offset), offset)
         factors = {"gamma": gamma, "pair": pair_factor, "tail": tail_factor}
         return parts, factors
@@ -220,6 +311,9 @@ class Model:
                 shifted = positive(need(record, "c_shift", "varactor"), "shifted capacitance")
                 slope = tank.frequency_slope(self.inductance, self.resistance, row["capacitance"])
                 row["vbv_slope"] = slope * (shifted - record["c"]) / shift
+                paths = {kind: self.sensitivity(code, kind, row) for kind in SOURCES}
+                row["sensitivity"] = {kind: path["total"] for kind, path in paths.items()}
+                row["paths"] = paths
                 parts, factors = self.noise_parts(code, row, OFFSET)
                 row["parts"] = {name: noise.dbc(value) for name, value in parts.items()}
                 row["factors"] = factors
@@ -244,6 +338,7 @@ def build(inputs):
     curves = {mode: {code: model.curve(mode, code) for code in CODES} for mode in MODES}
     agreement = model.agreement()
     noise_table = model.phase_noise()
+    check = model.check(noise_table)
     worst_code, worst = max(((code, row) for code, rows in noise_table.items() for row in rows),
                             key=lambda item: item[1]["pn_1mhz"])
     return {
@@ -256,4 +351,5 @@ def build(inputs):
         "worst": {"code": int(worst_code), "vtune": worst["vtune"], "parts": worst["parts"],
                   "factors": worst["factors"], "frequency": worst["frequency"]},
         "spectrum": model.spectrum(worst_code, worst),
+        "sensitivity_check": check,
     }

@@ -321,6 +321,11 @@ def read_top(top_text, netlist_text, route_text):
 def move_pair_gate(netlist_text, drain, gate_net):
     """The netlist text with the gate of vco_core's pair device on drain moved onto gate_net."""
     device = read_core(netlist_text).pair_device(drain)
+    return move_gate(netlist_text, "vco_core", device.name, gate_net)
+
+
+def move_gate(netlist_text, cell, device, gate_net):
+    """The netlist text with the gate of one device of a subcircuit moved onto gate_net."""
     lines = netlist_text.splitlines()
     inside = False
     changed = 0
@@ -329,18 +334,18 @@ def move_pair_gate(netlist_text, drain, gate_net):
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "vco_core"
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0] == device.name:
+        elif inside and words[0] == device:
             follower = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
             if follower.startswith("+"):
-                raise NetlistError(f"{device.name} continues on the next line")
+                raise NetlistError(f"{device} continues on the next line")
             words[2] = gate_net
             lines[index] = " ".join(words)
             changed += 1
     if changed != 1:
-        raise NetlistError(f"{device.name} found {changed} times in vco_core")
+        raise NetlistError(f"{device} found {changed} times in {cell}")
     return "\n".join(lines) + "\n"
 
 

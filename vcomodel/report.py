@@ -67,6 +67,30 @@ def contributors(results):
     return lines
 
 
+def sensitivity_table(results):
+    model = results["model"]
+    lines = ["tail sensitivity (MHz/mA) against VTUNE, high-current mode, model",
+             "VTUNE  " + "  ".join(f"code {code}" for code in sorted(model["phase_noise"]))]
+    codes = sorted(model["phase_noise"])
+    for index, row in enumerate(model["phase_noise"][codes[0]]):
+        values = "  ".join(f"{model['phase_noise'][code][index]['sensitivity']['tail'] / 1e9:6.1f}"
+                           for code in codes)
+        lines.append(f"{row['vtune']:5.2f}  {values}")
+    lines.append("code VTUNE source  model  transistors  ratio (MHz/mA, MHz/mV)")
+    for row in model["sensitivity_check"]:
+        lines.append(f"{row['code']:4d} {row['vtune']:5.2f} {row['kind']:6s} "
+                     f"{row['model'] / 1e9:6.2f} {row['transistors'] / 1e9:12.2f} "
+                     f"{row['ratio']:6.3f}")
+    knee = model.get("knee")
+    if knee:
+        steps = ", ".join(f"{value / 1e9:.2f} at {size * 1e6:.0f} uA"
+                          for size, value in knee["transistors"])
+        lines.append(f"knee: code {knee['code']}, VTUNE {knee['vtune']:.2f} V, model "
+                     f"{knee['model'] / 1e9:.2f} MHz/mA, transistors {steps}, error "
+                     f"{knee['error_pct']:.1f}%")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the model bench's folder, holding one folder a corner")
@@ -75,7 +99,8 @@ def main(argv=None):
         for corner in corners(args.folder):
             results = load(os.path.join(args.folder, corner))
             print(f"== {corner} (model, from the run in {os.path.join(args.folder, corner)})")
-            for line in tuning_table(results) + agreement_table(results) + contributors(results):
+            for line in (tuning_table(results) + agreement_table(results) + contributors(results)
+                         + sensitivity_table(results)):
                 print(line)
     except (ReportError, KeyError, ValueError) as problem:
         print(f"report failed: {problem}", file=sys.stderr)

@@ -147,12 +147,14 @@ vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on 
 
 The model bench (`python3 -m vcomodel.bench`, bench `model` of cievco24.toml) runs once a corner on the netlists that signoff supplies, the merged extraction of vco_core and the schematics of vco_buffer and tank_inductor. It splits the extracted core into its varactor, its bank, and its pair with the tail unit by the nets that each device touches. The wiring capacitance between the tank nets and static nets comes from the extraction, and the leads, the inductor and the tank route resistance from the top level. It then simulates, one ngspice run after another:
 
-- the whole circuit at every code at VTUNE 0.2 V, at the varactor's peak-gain point and at 1.6 V, in both modes, for the tank's amplitude and frequency (60 ns transients, measured over the last 20 ns);
+- the whole circuit at every code at VTUNE 0.2 V, at the varactor's peak-gain point and at 1.6 V, in both modes, for the tank's amplitude and frequency, one transient a point (25 ns of start-up, measured over its last 8 ns);
 - each block driven by a tank sinusoid at that amplitude and frequency, with its capacitance and loss from the fundamental of its current (the varactor at every point of a 0.1 V grid, and again with its gates 10 mV higher);
 - .noise of vco_core with its tank nodes held, for the pair's differential and the tail's common current and the varactor gate and bias node voltages;
-- in high-current mode, the whole circuit again with the tail current raised, a gate offset on one pair device, VBV or VBB forced, or VDD raised, by two sizes at the peak-gain point.
+- in high-current mode, the same transient goes on in 12 ns segments with a 15 mV gate offset on one pair device, the tail current raised by 150 uA and, at the peak-gain point, VDD raised by 30 mV, each followed by an unperturbed segment. Each segment is measured over its last 5 ns against the unperturbed segments either side, interpolated in time, which takes out the start-up's slow drift;
+- each block again at 1.05 times the swing, the pair with 150 uA more tail current and with the gate offset, and the bank and the buffer input with VBB 15 mV higher (the varactor at 1.05 times the swing at every grid point);
+- VBV forced at code 0's peak-gain point in two transients of their own, because the varactor gates follow VBV through their 16 ns bias time constant, too slowly for a segment, and after the model, the tail raised by 60 and 150 uA at code 0's grid point where the model's tail sensitivity is largest.
 
-The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
+The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBB from the loss that it adds to the bank and the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
 
 | corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM |
 |---|---|---|---|---|---|---|---|---|---|
@@ -201,4 +203,4 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). The model bench makes 43 ngspice runs a corner on one thread, one after another. They hold 79 whole-circuit transients of 12,000 time points (about 0.95 million points), 26 drives of the pair with its tail, 24 of the bank and of the buffer and 180 or 192 of the varactor (the peak-gain point adds a grid point where it falls between two), each of about 11,000 points on its block alone, and the .noise and AC runs, and took 402 to 429 s a corner in a development run of `make model` with seven corners on seven cores. The sign-off runs the bench at the seven corners and again at each corner under its planted fault. Besides the model bench, `make check` runs about 170 transients of about 6.6 million time points, plus the AC runs. In all it took 1548 s of wall time on 8 cores with `.ci/run` on a fresh clone of commit ab162a9, of which cievco24's rows took 685 s and its two faults 805 s, the core's extraction again included.
+One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). The model bench makes 46 ngspice runs a corner on one thread, one after another. Its whole-circuit transients are one a point, 25 ns long in low-current mode and 61 or 85 ns in high-current mode with their segments, about 300,000 points in all. The block drives settle for 10 ns (26 ns for the varactor) and then run six cycles. The bench took 189 s of CPU time at tt and 203 s at ff_cold (`/usr/bin/time signoff sim signoff/cievco24.toml model --corner tt --samples 0 --out build/model_tt`, two corners at once on a shared machine), against 454 and 472 s for the earlier bench with a 60 ns transient for every case. The sign-off runs the bench at the seven corners and again at each corner under its planted fault. Besides the model bench, `make check` runs about 170 transients of about 6.6 million time points, plus the AC runs. In all it took 1548 s of wall time on 8 cores with `.ci/run` on a fresh clone of commit ab162a9, of which cievco24's rows took 685 s and its two faults 805 s, the core's extraction again included.
