@@ -902,7 +902,7 @@ def draw_vco_bank(layout):
 # vco_tail
 TAIL_RING = 0.5
 TAIL_WIDTH = 123.0
-TAIL_HEIGHT = 134.5
+TAIL_HEIGHT = 152.3
 
 # switches
 SWITCH_Y = 4.0
@@ -921,12 +921,18 @@ LINE_IREF = (27.9, 28.5)
 # unit row: x dummy, A of XM2, B of XM1, D the reference diode; all three centroids on D
 ROW = "xAABAABDBAABAAx"
 ROW_Y = 29.5
-UNIT_W = 5.0
-UNIT_L = 0.5
-UNIT_PITCH = 2.0
+UNIT_W = 10.0
+UNIT_L = 1.0
+UNIT_PITCH = 2.5
 UNIT_SPAN = 2 * 0.36 + UNIT_L
 
-TRANSISTOR_RING = (1.2, 1.2, 43.9, 36.9)
+# kick compensator above the row, its gates below it, with a tap strip between them
+ROW_TAP_Y = (40.7, 41.2)
+KICK_GATE_Y = 42.2
+KICK_Y = 42.8
+KICK_FINGERS = 6
+
+TRANSISTOR_RING = (1.2, 1.2, 43.9, 54.7)
 TAIL_X = (2.5, 6.5)
 IREF_X = (45.0, 46.0)
 TAIL_GATE_X = (47.0, 48.0)
@@ -942,7 +948,7 @@ TAIL_RES_LENGTH = 125.0
 TAIL_MIM_SIDE = 30.0
 MIM_PITCH = 32.0
 RIGHT_ARRAY = (58.0, 3.0, 2, 4)
-LEFT_ARRAY = (10.0, 38.5, 1, 3)
+LEFT_ARRAY = (10.0, 56.3, 1, 3)
 
 # bottom VSS bus on met3
 VSS_BUS = (1.0, 2.0)
@@ -1108,6 +1114,7 @@ def draw_vco_tail(layout):
         for x in strips[net]:
             canvas.box(MET1, x - 0.13, y1, x + 0.13, ROW_Y + UNIT_W - 0.1)
             cut_column(canvas, VIA1, 0.15, 0.17, x, y1, y2, 0.085)
+    canvas.box(MET2, min(strips["common"]) - 0.3, LINE_COMMON[0], xs0[0] + 1.0, LINE_COMMON[1])
     canvas.box(MET2, min(strips["branch"]) - 0.3, LINE_BRANCH[0], jumper[1], LINE_BRANCH[1])
     canvas.box(MET2, riser[0], LINE_SOURCE[0], max(strips["source"]) + 0.3, LINE_SOURCE[1])
     canvas.box(MET2, strips["IREF"][0] - 0.3, LINE_IREF[0], IREF_X[1], LINE_IREF[1])
@@ -1119,6 +1126,33 @@ def draw_vco_tail(layout):
     cut_array(canvas, VIA1, 0.15, 0.17, bus_end - 0.5, bus_y[0], bus_end, bus_y[1], 0.085)
     canvas.box(MET2, bus_end - 0.5, bus_y[0], TAIL_GATE_X[1], bus_y[1])
     via_stack(canvas, TAIL_GATE_X[0], bus_y[0] - 0.25, TAIL_GATE_X[1], bus_y[1] + 0.25, MET3, MET2)
+
+    # tap strip between the row and the compensator
+    ptap(canvas, TRANSISTOR_RING[0] + TAIL_RING, ROW_TAP_Y[0], TRANSISTOR_RING[2] - TAIL_RING, ROW_TAP_Y[1])
+
+    # kick compensator XK on ISS_EN, centred over the ISS_EN pin
+    riser_x = (xs0[0] + xs0[1]) / 2
+    kick_x = riser_x - (KICK_FINGERS * (UNIT_L + 0.36) + 0.36) / 2
+    kick_regions, kick_gates = nfet(canvas, kick_x, KICK_Y, UNIT_W, UNIT_L, ["g"] * KICK_FINGERS)
+    for xg in kick_gates:
+        canvas.box(POLY, xg - UNIT_L / 2, KICK_GATE_Y - 0.165, xg + UNIT_L / 2, KICK_Y + UNIT_W + 0.13)
+        poly_contact(canvas, xg, KICK_GATE_Y)
+        canvas.box(LI, xg - 0.165, KICK_GATE_Y - 0.165, xg + 0.165, KICK_GATE_Y + 0.165)
+        canvas.box(MCON, xg - 0.085, KICK_GATE_Y - 0.085, xg + 0.085, KICK_GATE_Y + 0.085)
+    kick_bar = (KICK_GATE_Y - 0.25, KICK_GATE_Y + 0.25)
+    canvas.box(MET1, kick_gates[0] - 0.3, kick_bar[0], kick_gates[-1] + 0.3, kick_bar[1])
+    canvas.box(MET1, kick_gates[0] - 0.3, bus_y[0], kick_gates[0] + 0.3, kick_bar[1])
+    top_bar = (KICK_Y + UNIT_W + 0.3, KICK_Y + UNIT_W + 1.0)
+    for x in kick_regions:
+        cut_column(canvas, MCON, 0.17, 0.19, x, KICK_Y + 0.1, KICK_Y + UNIT_W - 0.1, 0.06)
+        canvas.box(MET1, x - 0.13, KICK_Y + 0.1, x + 0.13, top_bar[1])
+    canvas.box(MET1, kick_regions[0] - 0.13, top_bar[0], kick_regions[-1] + 0.13, top_bar[1])
+
+    # ISS_EN up to the compensator on met4
+    enable = (riser_x - 0.5, riser_x + 0.5)
+    via_stack(canvas, enable[0], VSS_BUS[1] + 0.4, enable[1], SWITCH_Y - 0.5, MET4, MET2)
+    via_stack(canvas, enable[0], top_bar[0], enable[1], top_bar[1], MET4, MET1)
+    canvas.box(MET4, enable[0], VSS_BUS[1] + 0.4, enable[1], top_bar[1])
 
     # IREF: pin, line and the foot of XR1
     pins["IREF"] = (IREF_X[0], 0.0, IREF_X[1], LINE_IREF[1])

@@ -11,7 +11,7 @@ PLAN = {"edge": 0.0, "kick_start": 0.0, "kick_stop": 60e-12, "check_start": 145e
 FREQ = 2.3e9
 
 
-def edge_run(kick, final, tau, delay=2e-9, freq=FREQ):
+def edge_run(kick, final, tau, delay=2e-9, freq=FREQ, itail=2e-3):
     """Kick of the given size at 30 ps, growth after a delay, settling to final."""
     def signal(t):
         if t < 30e-12:
@@ -20,12 +20,12 @@ def edge_run(kick, final, tau, delay=2e-9, freq=FREQ):
         size = min(final, growth) if growth < final else final
         return size * math.cos(2 * math.pi * freq * (t - 30e-12))
     time, vdiff = sampled(signal, 160e-9, step=10e-12)
-    return {"time": time, "vdiff": vdiff, "itail": [2e-3] * len(time)}
+    return {"time": time, "vdiff": vdiff, "itail": [itail] * len(time)}
 
 
-def running_run(final, freq=FREQ):
+def running_run(final, freq=FREQ, itail=2.05e-3):
     time, vdiff = sampled(lambda t: final * math.sin(2 * math.pi * freq * t), 150e-9)
-    return {"time": time, "vdiff": vdiff, "itail": [2.05e-3] * len(time)}
+    return {"time": time, "vdiff": vdiff, "itail": [itail] * len(time)}
 
 
 def test_known_start_up():
@@ -38,6 +38,17 @@ def test_known_start_up():
     assert values["f_error_mhz"] == pytest.approx(0.0, abs=0.5)
     assert values["itail_150ns_ma"] == pytest.approx(2.0)
     assert values["itail_final_ma"] == pytest.approx(2.05)
+    assert values["itail_kick_pct"] == pytest.approx(100 * 0.05 / 2.05)
+
+
+def test_overshoot_gives_a_negative_kick():
+    values = startup.figures(edge_run(1e-3, 0.4, 1.5e-9, itail=2.1e-3), running_run(0.4), PLAN)
+    assert values["itail_kick_pct"] == pytest.approx(-100 * 0.05 / 2.05)
+
+
+def test_running_run_without_tail_current_fails():
+    with pytest.raises(MeasureError):
+        startup.figures(edge_run(1e-3, 0.4, 1.5e-9), running_run(0.4, itail=0.0), PLAN)
 
 
 def test_slower_growth_gives_a_later_time():

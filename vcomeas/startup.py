@@ -28,14 +28,19 @@ def figures(edge, running, plan):
     t90 = osc.settle_time(edge_time, edge_vdiff, final, 0.9, plan["edge"]) - plan["edge"]
     f_final = osc.frequency(run_time, run_vdiff, final_start, final_stop)
     f_check = osc.frequency(edge_time, edge_vdiff, check_start, check_stop)
+    itail_check = mean_in(edge_time, edge["itail"], check_start, check_stop)
+    itail_final = mean_in(run_time, running["itail"], final_start, final_stop)
+    if itail_final <= 0:
+        raise MeasureError(f"no tail current in the running run ({itail_final:.3g} A)")
     return {
         "t90_ns": t90 * 1e9,
         "kick_mv": kick * 1e3,
         "final_swing_mv": final * 1e3,
         "f_final_ghz": f_final / 1e9,
         "f_error_mhz": (f_check - f_final) / 1e6,
-        "itail_150ns_ma": 1e3 * mean_in(edge_time, edge["itail"], check_start, check_stop),
-        "itail_final_ma": 1e3 * mean_in(run_time, running["itail"], final_start, final_stop),
+        "itail_150ns_ma": 1e3 * itail_check,
+        "itail_final_ma": 1e3 * itail_final,
+        "itail_kick_pct": 100 * (itail_final - itail_check) / itail_final,
     }
 
 
