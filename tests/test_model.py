@@ -264,14 +264,17 @@ def synthetic_inputs():
                     "vtune": vtune, "frequency": 2.4e9, "amplitude": 0.8,
                     "pair": [100e-15, -3e-3], "bank": [bank, 1e-4], "buffer": [50e-15, 1e-4],
                     "pair_high": [100e-15 + PAIR_PER_VOLT * swing, -3e-3],
+                    "pair_low": [100e-15 - PAIR_PER_VOLT * swing, -3e-3],
                     "bank_high": [bank, 1e-4], "buffer_high": [50e-15, 1e-4],
+                    "bank_low": [bank, 1e-4], "buffer_low": [50e-15, 1e-4],
                     "pair_tail": [100e-15 + PAIR_PER_AMPERE * STEPS["tail_step"], -3e-3],
                     "pair_gate": [100e-15 + PAIR_PER_GATE_VOLT * STEPS["gate_step"], -3e-3],
                     "bank_vbb": [bank + BANK_PER_VBB_VOLT * STEPS["vbb_step"], 1e-4],
                     "buffer_vbb": [50e-15, 1e-4]})
             varactor = [{"vtune": vtune, "c": 900e-15 - 200e-15 * vtune, "g": 2e-4,
                          "c_shift": 900e-15 - 200e-15 * (vtune - 0.01),
-                         "c_high": 900e-15 - 200e-15 * vtune + VARACTOR_PER_VOLT * 0.08}
+                         "c_high": 900e-15 - 200e-15 * vtune + VARACTOR_PER_VOLT * 0.08,
+                         "c_low": 900e-15 - 200e-15 * vtune - VARACTOR_PER_VOLT * 0.08}
                         for vtune in grid]
             record = {"points": points, "varactor": varactor}
             record["amplitude_sensitivity"] = {
@@ -418,6 +421,8 @@ def test_fm_sources_add_to_the_thermal_line():
     lambda inputs: inputs.__setitem__("amplitude_ratio", 1.0),
     lambda inputs: inputs.__setitem__("tail_step", 0.0),
     lambda inputs: inputs["modes"]["1"]["codes"]["1"]["varactor"][2].pop("c_high"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["2"]["varactor"][0].pop("c_low"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["0"]["points"][0].pop("pair_low"),
     lambda inputs: inputs["modes"]["1"]["codes"]["2"]["points"][1].pop("pair_tail"),
     lambda inputs: inputs["modes"]["1"]["codes"]["3"]["points"][2].pop("buffer_high"),
     lambda inputs: inputs["modes"]["1"]["codes"]["0"].pop("amplitude_sensitivity"),

@@ -225,6 +225,8 @@ class Bench:
                 if mode == 1:
                     runs.append((f"pair_{index}_high", "pair_high", key,
                                  AMPLITUDE_RATIO * amplitude, frequency, 0.0, 0.0))
+                    runs.append((f"pair_{index}_low", "pair_low", key,
+                                 (2 - AMPLITUDE_RATIO) * amplitude, frequency, 0.0, 0.0))
                     runs.append((f"pair_{index}_tail", "pair_tail", key, amplitude, frequency,
                                  TAIL[1], 0.0))
                     runs.append((f"pair_{index}_gate", "pair_gate", key, amplitude, frequency,
@@ -259,6 +261,8 @@ class Bench:
                 if key[0] == 1:
                     runs.append((f"{prefix}_{index}_high", block + "_high", key,
                                  AMPLITUDE_RATIO * amplitude, frequency, 0.0))
+                    runs.append((f"{prefix}_{index}_low", block + "_low", key,
+                                 (2 - AMPLITUDE_RATIO) * amplitude, frequency, 0.0))
                     runs.append((f"{prefix}_{index}_vbb", block + "_vbb", key, amplitude,
                                  frequency, VBB))
             return runs
@@ -315,6 +319,8 @@ class Bench:
                     if mode == 1:
                         runs.append((f"var_{index}_high", "c_high", vtune, 0.0,
                                      AMPLITUDE_RATIO * swing, drive))
+                        runs.append((f"var_{index}_low", "c_low", vtune, 0.0,
+                                     (2 - AMPLITUDE_RATIO) * swing, drive))
                         runs.append((f"var_{index}_shift", "c_shift", vtune, GATE_SHIFT, swing,
                                      drive))
                 name = f"varactor_m{mode}_c{code}"

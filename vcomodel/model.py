@@ -199,18 +199,23 @@ class Model:
         return positive(need(self.inputs, key, "inputs"), key)
 
     def swing_capacitance(self, code, vtune):
-        """dC/dA of the whole tank at one grid point, from each block at a second amplitude."""
+        """dC/dA of the whole tank at one grid point, a central difference of each block driven
+        above and below the measured swing.
+
+        The pair's capacitance bends with swing, so a one-sided difference reads its slope high.
+        """
         ratio = positive(need(self.inputs, "amplitude_ratio", "inputs"), "amplitude ratio")
         if ratio == 1:
             raise ModelError("the second drive amplitude equals the first")
         row = self.varactor("1", code, vtune)
         amplitude = self.measured("1", code, "amplitude", vtune)
-        high = finite(need(row, "c_high", "varactor"), "varactor capacitance at the second swing")
-        total = (high - row["c"]) / ((ratio - 1) * amplitude)
+        high = finite(need(row, "c_high", "varactor"), "varactor capacitance above the swing")
+        low = finite(need(row, "c_low", "varactor"), "varactor capacitance below the swing")
+        total = (high - low) / (2 * (ratio - 1) * amplitude)
         for block in BLOCKS:
-            total += self.point_slope(code, block, block + "_high",
-                                      lambda point: (ratio - 1) * positive(point["amplitude"],
-                                                                           "amplitude"), vtune)
+            total += self.point_slope(code, block + "_low", block + "_high",
+                                      lambda point: 2 * (ratio - 1) * positive(
+                                          point["amplitude"], "amplitude"), vtune)
         return total
 
     def amplitude_slope(self, code, kind, row):
