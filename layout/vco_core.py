@@ -463,7 +463,7 @@ def draw_vco_varactor(layout):
     varactor_length = 0.35
     varactor_rows = 3
     mim_side = 23.65
-    resistor_length = 4.05
+    resistor_length = 0.54
 
     region = 0.29
     row_gap = 1.2
