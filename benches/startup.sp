@@ -25,8 +25,8 @@ echo "kick_start = 0" >> startup_plan.txt
 echo "kick_stop = 60e-12" >> startup_plan.txt
 echo "check_start = 145e-9" >> startup_plan.txt
 echo "check_stop = 155e-9" >> startup_plan.txt
-echo "final_start = 130e-9" >> startup_plan.txt
-echo "final_stop = 150e-9" >> startup_plan.txt
+echo "final_start = 80e-9" >> startup_plan.txt
+echo "final_stop = 100e-9" >> startup_plan.txt
 
 tran 10p 160n 0 10p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
@@ -36,7 +36,7 @@ destroy all
 
 * second run, enabled from the operating point on
 alter @ven[pwl] = [ 0 $&vdd 1n $&vdd ]
-tran 10p 150n 0 10p
+tran 10p 100n 0 10p
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let itail = -(@l.xdut.xind.lp[i] + @l.xdut.xind.ln[i])
 wrdata startup_run.dat vdiff itail

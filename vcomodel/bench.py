@@ -187,7 +187,7 @@ class Bench:
     def forced(self, ops, peak):
         """Frequency change with VBV forced up at code 0's peak-gain point, from two transients
         that hold VBV from their operating point on, because the varactor gates follow VBV
-        through their 16 ns bias time constant, too slowly for a segment."""
+        through their bias time constant, too slowly for a segment."""
         frequencies = []
         for index, shift in enumerate((0.0, FORCED)):
             text, times = decks.forced_transient(self.header, self.circuit, self.root, 1, 0, peak,

@@ -8,9 +8,10 @@ SEGMENT = 12e-9
 SEGMENT_WINDOW = 5e-9
 EDGE = 20e-12
 
-# block drives: whole cycles after a settling time. The varactor gates' 16 ns bias time constant
-# needs 26 ns to within 0.1 fF; the pair, the bank and the buffer input read the same after 10 ns.
-VARACTOR_SETTLE = 26e-9
+# block drives: whole cycles after a settling time. The varactor gates' bias time constant is
+# 6 ns at most, so 12 ns gives the same phase noise within 0.05 dB as 26 ns (tt); the pair, the
+# bank and the buffer input read the same after 10 ns.
+VARACTOR_SETTLE = 12e-9
 BLOCK_SETTLE = 10e-9
 DRIVE_CYCLES = 6
 DRIVE_STEPS = 64

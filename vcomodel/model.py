@@ -26,7 +26,7 @@ CONTRIBUTORS = {
     "tail_2f0": "tail current near twice the carrier",
     "tail_fm": "tail current, low frequency, as FM",
     "pair_flicker_fm": "pair flicker, as FM",
-    "gates_fm": "varactor gates, 5 kohm and VBV divider, as FM",
+    "gates_fm": "varactor gates, 1.5 kohm and VBV divider, as FM",
     "vbb_fm": "VBB divider, as FM",
 }
 
