@@ -2,12 +2,11 @@
 .subckt vco_tail IREF ISS_EN ISS_1_EN TAIL VDD VSS
 
 * reference diode, the unit that the tail and the buffer mirror
-* The unit is 20/2 rather than 5/0.5 for sixteen times the gate area. The tail's current noise
-* at 1 MHz falls about 3.5 dB against 10/1, not 6 dB, because the tail devices' own thermal
-* noise, a fifth of the total, does not fall with area.
+* The unit is 10/1 rather than 5/0.5 for four times the gate area, which takes the tail's
+* current noise at 1 MHz down about 3.4 dB.
 * Every unit of the drawn row has a diffusion of its own with 0.36 um contacted ends, so all
 * thirteen see the same edges; the junction areas here and on XM1 and XM2 are those ends.
-XD IREF IREF source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=7.2 as=7.2 pd=40.72 ps=40.72
+XD IREF IREF source VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=3.6 as=3.6 pd=20.72 ps=20.72
 
 * replica switch, six 10 um fingers; its junction areas and the tail switches' are those of the
 * drawn 0.36 um regions, sources at both ends
@@ -32,8 +31,8 @@ XC10 gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC11 gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail devices, 8 and 4 units
-XM2 TAIL gate common VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=57.6 as=57.6 pd=325.76 ps=325.76
-XM1 TAIL gate branch VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=28.8 as=28.8 pd=162.88 ps=162.88
+XM2 TAIL gate common VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=28.8 as=28.8 pd=165.76 ps=165.76
+XM1 TAIL gate branch VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=14.4 as=14.4 pd=82.88 ps=82.88
 
 * series switches, 20 um fingers, which halve the extracted device count against 10 um ones
 * XS0 is 800 um (about 1 ohm) rather than 5 ohm because one replica serves both modes. At 4 ohm
@@ -42,25 +41,11 @@ XS0 common ISS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=40 ad=144 as=1
 XS1 branch ISS_1_EN common VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=20 ad=72 as=79.2 pd=407.2 ps=447.92
 
 * enable kick compensation
-* When ISS_EN rises, the channels of the switched tail units form from the filter capacitor and
-* the tail would sag about 11 % in low-current mode and 22 % in high-current mode (from the
-* sweep's slopes at tt), recovering over the filter's 5 us. Each branch gets a device on the filter node whose channel vanishes on
-* the edge that forms the branch's channels and gives the charge back. In triode at the full gate
-* voltage a device holds about 3/2 of a saturated unit's charge per area, so each starts at 2/3
-* of its branch's gate area and was then set by a sweep on the extracted core, which holds the
-* kick within 0.8 % in both modes at every corner.
-* XK2 stands for XM2's 8 units: 320 um2 gives 213 um2, and the sweep gave 225 um2.
-XK2 ISS_EN gate ISS_EN VSS sky130_fd_pr__nfet_01v8 w=112.5 l=2 nf=6 ad=20.25 as=27 pd=114.66 ps=152.88
-
-* XK1 stands for XM1's 4 units: 160 um2 gives 107 um2, and the sweep gave 100 um2, since XPULL's
-* channel adds a little. Its channel node follows ISS_EN through XPASS only while ISS_1_EN is
-* high. The node only has to pass about 0.3 V to empty XK1, so XPASS's threshold drop does no
-* harm.
-XK1 kick gate kick VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=10.8 as=10.8 pd=62.16 ps=62.16
-XPASS kick ISS_1_EN ISS_EN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.44 as=1.44 pd=8.72 ps=8.72
-
-* XPULL holds kick at VSS while XPASS is off. We use a long device on the filter node rather than
-* a res_high_po, which would need about 250 um of poly for 250 kohm and draw 4 uA from ISS_EN in
-* high-current mode. This one draws about 1.2 uA there and nothing in standby.
-XPULL kick gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+* When ISS_EN rises, the tail devices' channels form from the filter capacitor and the tail
+* sags for about 5 us. XK sits on the same node with ISS_EN on its source and drain, so its
+* channel vanishes on the same edge and gives the charge back. In triode at the full gate
+* voltage it holds about 1.6 times the charge of a saturated tail unit, so its six units stand
+* for about ten, between the 8 units that switch in low-current mode and the 12 in high-current
+* mode, which leaves a small overshoot in the one and a small sag in the other.
+XK ISS_EN gate ISS_EN VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=10.8 as=14.4 pd=62.16 ps=82.88
 .ends vco_tail

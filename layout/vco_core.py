@@ -901,8 +901,8 @@ def draw_vco_bank(layout):
 
 # vco_tail
 TAIL_RING = 0.5
-TAIL_WIDTH = 136.5
-TAIL_HEIGHT = 172.3
+TAIL_WIDTH = 123.0
+TAIL_HEIGHT = 152.3
 
 # switches
 SWITCH_Y = 4.0
@@ -920,46 +920,35 @@ LINE_IREF = (27.9, 28.5)
 
 # unit row: x dummy, A of XM2, B of XM1, D the reference diode; all three centroids on D
 ROW = "xAABAABDBAABAAx"
-ROW_X = 3.2
 ROW_Y = 29.5
-UNIT_W = 20.0
-UNIT_L = 2.0
-UNIT_PITCH = 3.5
+UNIT_W = 10.0
+UNIT_L = 1.0
+UNIT_PITCH = 2.5
+UNIT_SPAN = 2 * 0.36 + UNIT_L
 
-# kick compensators above the row, their gates below them, with a tap strip between them
-ROW_TAP_Y = (50.7, 51.2)
-KICK_GATE_Y = 52.2
-KICK_Y = 52.8
-KICK2_FINGERS = 6
-KICK2_W = 18.75
-KICK1_FINGERS = 5
-KICK1_W = 10.0
-KICK1_X = 40.0
+# kick compensator above the row, its gates below it, with a tap strip between them
+ROW_TAP_Y = (40.7, 41.2)
+KICK_GATE_Y = 42.2
+KICK_Y = 42.8
+KICK_FINGERS = 6
 
-# pass device from ISS_EN to XK1, and the pull-down of XK1 under the ring's top strip
-PASS_W = 4.0
-PASS_Y = 58.5
-PULL_W = 0.42
-PULL_L = 8.0
-PULL_Y = 72.3
-
-TRANSISTOR_RING = (1.2, 1.2, 57.2, 74.7)
+TRANSISTOR_RING = (1.2, 1.2, 43.9, 54.7)
 TAIL_X = (2.5, 6.5)
 IREF_X = (45.0, 46.0)
-TAIL_GATE_X = (60.3, 61.3)
+TAIL_GATE_X = (47.0, 48.0)
 
 # filter resistors
-RES_RING = (62.5, 1.2, 69.0, 133.16)
-XR1_X = 64.25
-XR2_X = 67.25
+RES_RING = (49.0, 1.2, 55.5, 133.16)
+XR1_X = 50.75
+XR2_X = 53.75
 TAIL_RES_Y = 4.7
 TAIL_RES_LENGTH = 125.0
 
 # filter capacitors: eight right of the resistors, three over the transistors
 TAIL_MIM_SIDE = 30.0
 MIM_PITCH = 32.0
-RIGHT_ARRAY = (71.5, 3.0, 2, 4)
-LEFT_ARRAY = (10.0, 76.3, 1, 3)
+RIGHT_ARRAY = (58.0, 3.0, 2, 4)
+LEFT_ARRAY = (10.0, 56.3, 1, 3)
 
 # bottom VSS bus on met3
 VSS_BUS = (1.0, 2.0)
@@ -1020,28 +1009,6 @@ def tail_switch(canvas, x0, width, fingers, lower_odd):
     return (x1, x2), lower, upper
 
 
-def compensator(canvas, x0, width, fingers, bus_y):
-    """Compensator fingers on the filter node, gate bar below and channel bar above.
-
-    The gate bar joins the gate bus over the unit row. Returns the regions and the
-    channel bar's y span.
-    """
-    regions, gates = nfet(canvas, x0, KICK_Y, width, UNIT_L, ["g"] * fingers)
-    for xg in gates:
-        canvas.box(POLY, xg - UNIT_L / 2, KICK_GATE_Y - 0.165, xg + UNIT_L / 2, KICK_Y + width + 0.13)
-        poly_contact(canvas, xg, KICK_GATE_Y)
-        canvas.box(LI, xg - 0.165, KICK_GATE_Y - 0.165, xg + 0.165, KICK_GATE_Y + 0.165)
-        canvas.box(MCON, xg - 0.085, KICK_GATE_Y - 0.085, xg + 0.085, KICK_GATE_Y + 0.085)
-    canvas.box(MET1, gates[0] - 0.3, KICK_GATE_Y - 0.25, gates[-1] + 0.3, KICK_GATE_Y + 0.25)
-    canvas.box(MET1, gates[0] - 0.3, bus_y[0], gates[0] + 0.3, KICK_GATE_Y + 0.25)
-    bar = (KICK_Y + width + 0.3, KICK_Y + width + 1.0)
-    for x in regions:
-        cut_column(canvas, MCON, 0.17, 0.19, x, KICK_Y + 0.1, KICK_Y + width - 0.1, 0.06)
-        canvas.box(MET1, x - 0.13, KICK_Y + 0.1, x + 0.13, bar[1])
-    canvas.box(MET1, regions[0] - 0.13, bar[0], regions[-1] + 0.13, bar[1])
-    return regions, bar
-
-
 def draw_vco_tail(layout):
     canvas = Canvas(layout, "vco_tail")
     ptap_ring(canvas, *TRANSISTOR_RING, TAIL_RING, margin=0.06)
@@ -1052,9 +1019,9 @@ def draw_vco_tail(layout):
     xs0, _, xs0_up = tail_switch(canvas, XS0_X, SWITCH_W, 40, False)
     xs1, xs1_low, _ = tail_switch(canvas, XS1_X, SWITCH_W, 20, True)
 
-    # Taps between the switches and right of XS1 keep every point of XS0 and of the unit row
-    # within 15 um of a tap (LU.2).
-    for x in ((replica[1] + xs0[0]) / 2, (xs0[1] + xs1[0]) / 2, xs1[1] + 1.0):
+    # Taps between the switches keep every point of XS0 within 15 um of a tap (LU.2).
+    for left, right in ((replica, xs0), (xs0, xs1)):
+        x = (left[1] + right[0]) / 2
         tap(canvas, x - TAIL_RING / 2, TRANSISTOR_RING[1] + TAIL_RING, x + TAIL_RING / 2, SWITCH_Y + SWITCH_W)
 
     # gate pins straight down to the bottom edge
@@ -1090,7 +1057,7 @@ def draw_vco_tail(layout):
     canvas.box(MET2, riser[0], replica_up[0], riser[1], LINE_SOURCE[1])
 
     # unit row
-    row_x = ROW_X
+    row_x = (replica[0] + xs1[1]) / 2 - (len(ROW) - 1) * UNIT_PITCH / 2 - UNIT_SPAN / 2
     centre = len(ROW) // 2
     strips = {"gate": [], "TAIL": [], "common": [], "branch": [], "source": [], "IREF": []}
     for k, kind in enumerate(ROW):
@@ -1147,8 +1114,8 @@ def draw_vco_tail(layout):
         for x in strips[net]:
             canvas.box(MET1, x - 0.13, y1, x + 0.13, ROW_Y + UNIT_W - 0.1)
             cut_column(canvas, VIA1, 0.15, 0.17, x, y1, y2, 0.085)
-    canvas.box(MET2, min(strips["common"]) - 0.3, LINE_COMMON[0], max(strips["common"]) + 0.3, LINE_COMMON[1])
-    canvas.box(MET2, min(strips["branch"]) - 0.3, LINE_BRANCH[0], max(strips["branch"]) + 0.3, LINE_BRANCH[1])
+    canvas.box(MET2, min(strips["common"]) - 0.3, LINE_COMMON[0], xs0[0] + 1.0, LINE_COMMON[1])
+    canvas.box(MET2, min(strips["branch"]) - 0.3, LINE_BRANCH[0], jumper[1], LINE_BRANCH[1])
     canvas.box(MET2, riser[0], LINE_SOURCE[0], max(strips["source"]) + 0.3, LINE_SOURCE[1])
     canvas.box(MET2, strips["IREF"][0] - 0.3, LINE_IREF[0], IREF_X[1], LINE_IREF[1])
 
@@ -1163,67 +1130,39 @@ def draw_vco_tail(layout):
     # tap strip between the row and the compensator
     ptap(canvas, TRANSISTOR_RING[0] + TAIL_RING, ROW_TAP_Y[0], TRANSISTOR_RING[2] - TAIL_RING, ROW_TAP_Y[1])
 
-    # compensator XK2 on ISS_EN, centred over the ISS_EN pin
+    # kick compensator XK on ISS_EN, centred over the ISS_EN pin
     riser_x = (xs0[0] + xs0[1]) / 2
-    kick_x = riser_x - (KICK2_FINGERS * (UNIT_L + 0.36) + 0.36) / 2
-    k2_regions, k2_bar = compensator(canvas, kick_x, KICK2_W, KICK2_FINGERS, bus_y)
+    kick_x = riser_x - (KICK_FINGERS * (UNIT_L + 0.36) + 0.36) / 2
+    kick_regions, kick_gates = nfet(canvas, kick_x, KICK_Y, UNIT_W, UNIT_L, ["g"] * KICK_FINGERS)
+    for xg in kick_gates:
+        canvas.box(POLY, xg - UNIT_L / 2, KICK_GATE_Y - 0.165, xg + UNIT_L / 2, KICK_Y + UNIT_W + 0.13)
+        poly_contact(canvas, xg, KICK_GATE_Y)
+        canvas.box(LI, xg - 0.165, KICK_GATE_Y - 0.165, xg + 0.165, KICK_GATE_Y + 0.165)
+        canvas.box(MCON, xg - 0.085, KICK_GATE_Y - 0.085, xg + 0.085, KICK_GATE_Y + 0.085)
+    kick_bar = (KICK_GATE_Y - 0.25, KICK_GATE_Y + 0.25)
+    canvas.box(MET1, kick_gates[0] - 0.3, kick_bar[0], kick_gates[-1] + 0.3, kick_bar[1])
+    canvas.box(MET1, kick_gates[0] - 0.3, bus_y[0], kick_gates[0] + 0.3, kick_bar[1])
+    top_bar = (KICK_Y + UNIT_W + 0.3, KICK_Y + UNIT_W + 1.0)
+    for x in kick_regions:
+        cut_column(canvas, MCON, 0.17, 0.19, x, KICK_Y + 0.1, KICK_Y + UNIT_W - 0.1, 0.06)
+        canvas.box(MET1, x - 0.13, KICK_Y + 0.1, x + 0.13, top_bar[1])
+    canvas.box(MET1, kick_regions[0] - 0.13, top_bar[0], kick_regions[-1] + 0.13, top_bar[1])
 
-    # compensator XK1 on its own node
-    k1_regions, k1_bar = compensator(canvas, KICK1_X, KICK1_W, KICK1_FINGERS, bus_y)
-
-    # ISS_EN up to XK2 on met4
+    # ISS_EN up to the compensator on met4
     enable = (riser_x - 0.5, riser_x + 0.5)
     via_stack(canvas, enable[0], VSS_BUS[1] + 0.4, enable[1], SWITCH_Y - 0.5, MET4, MET2)
-    via_stack(canvas, enable[0], k2_bar[0], enable[1], k2_bar[1], MET4, MET1)
-    canvas.box(MET4, enable[0], VSS_BUS[1] + 0.4, enable[1], k2_bar[1])
-
-    # pass device, gate on ISS_1_EN from the pin on met4
-    pass_x = (xs1[0] + xs1[1]) / 2
-    (iss_en, kick), (gate_x,) = nfet(canvas, pass_x - 0.435, PASS_Y, PASS_W, 0.15, ["g"])
-    canvas.box(POLY, gate_x - 0.075, PASS_Y - 0.55, gate_x + 0.075, PASS_Y + PASS_W + 0.13)
-    poly_contact(canvas, gate_x, PASS_Y - 0.55)
-    canvas.box(LI, gate_x - 0.165, PASS_Y - 0.715, gate_x + 0.165, PASS_Y - 0.385)
-    via_stack(canvas, gate_x - 0.5, PASS_Y - 0.9, gate_x + 0.5, PASS_Y - 0.2, MET4, MET1)
-    canvas.box(MCON, gate_x - 0.085, PASS_Y - 0.635, gate_x + 0.085, PASS_Y - 0.465)
-    via_stack(canvas, gate_x - 0.5, VSS_BUS[1] + 0.4, gate_x + 0.5, SWITCH_Y - 0.5, MET4, MET2)
-    canvas.box(MET4, gate_x - 0.5, VSS_BUS[1] + 0.4, gate_x + 0.5, PASS_Y - 0.2)
-
-    # its ISS_EN side up to XK2's bar, its other side over to XK1's bar
-    for x in (iss_en, kick):
-        cut_column(canvas, MCON, 0.17, 0.19, x, PASS_Y + 0.1, PASS_Y + PASS_W - 0.1, 0.06)
-    canvas.box(MET1, iss_en - 0.13, PASS_Y + 0.1, iss_en + 0.13, k2_bar[1])
-    canvas.box(MET1, k2_regions[-1], k2_bar[0], iss_en + 0.13, k2_bar[1])
-    canvas.box(MET1, kick - 0.13, PASS_Y + 0.1, kick + 0.13, k1_bar[1])
-    canvas.box(MET1, kick - 0.13, k1_bar[0], k1_regions[0], k1_bar[1])
-
-    # pull-down: drain on XK1's bar, source to the ring's top strip, gate on the filter node
-    pull_x = k1_regions[0] - 0.18
-    (drain, source), (gate_x,) = nfet(canvas, pull_x, PULL_Y, PULL_W, PULL_L, ["g"])
-    canvas.box(POLY, gate_x - PULL_L / 2, PULL_Y - 0.55, gate_x + PULL_L / 2, PULL_Y + PULL_W + 0.13)
-    poly_contact(canvas, gate_x, PULL_Y - 0.55)
-    canvas.box(LI, gate_x - 0.165, PULL_Y - 0.715, gate_x + 0.165, PULL_Y - 0.385)
-    canvas.box(MCON, gate_x - 0.085, PULL_Y - 0.635, gate_x + 0.085, PULL_Y - 0.465)
-    canvas.box(MCON, drain - 0.085, PULL_Y + 0.125, drain + 0.085, PULL_Y + 0.295)
-    canvas.box(MET1, drain - 0.145, k1_bar[0], drain + 0.145, PULL_Y + 0.36)
-    canvas.box(LI, source - 0.085, PULL_Y + 0.2, source + 0.085, TRANSISTOR_RING[3] - TAIL_RING / 2)
-    gate_riser = k1_regions[-1] + 0.9
-    canvas.box(MET1, k1_regions[0], KICK_GATE_Y - 0.25, gate_riser + 0.3, KICK_GATE_Y + 0.25)
-    canvas.box(MET1, gate_riser - 0.3, KICK_GATE_Y - 0.25, gate_riser + 0.3, PULL_Y - 0.3)
-    canvas.box(MET1, gate_x - 0.3, PULL_Y - 0.8, gate_riser + 0.3, PULL_Y - 0.3)
+    via_stack(canvas, enable[0], top_bar[0], enable[1], top_bar[1], MET4, MET1)
+    canvas.box(MET4, enable[0], VSS_BUS[1] + 0.4, enable[1], top_bar[1])
 
     # IREF: pin, line and the foot of XR1
-    # The pin rises on met3 because the common and branch lines now run over it on met2.
-    foot_y = (TAIL_RES_Y - 2.06, TAIL_RES_Y - 0.1)
-    pins["IREF"] = (IREF_X[0], 0.0, IREF_X[1], foot_y[0] + 1.0)
+    pins["IREF"] = (IREF_X[0], 0.0, IREF_X[1], LINE_IREF[1])
     canvas.box(MET2, *pins["IREF"])
-    via_stack(canvas, IREF_X[0], VSS_BUS[1] + 0.3, IREF_X[1], foot_y[0] + 1.0, MET3, MET2)
-    canvas.box(MET3, IREF_X[0], VSS_BUS[1] + 0.3, IREF_X[1], LINE_IREF[1])
-    via_stack(canvas, IREF_X[0], LINE_IREF[0], IREF_X[1], LINE_IREF[1], MET3, MET2)
 
     # filter resistors, joined at the top
     for x in (XR1_X, XR2_X):
         res_high_po(canvas, x, TAIL_RES_Y, TAIL_RES_LENGTH)
     canvas.box(LI, XR1_X - 0.175, TAIL_RES_Y + TAIL_RES_LENGTH, XR2_X + 0.175, TAIL_RES_Y + TAIL_RES_LENGTH + 2.16)
+    foot_y = (TAIL_RES_Y - 2.06, TAIL_RES_Y - 0.1)
     via_stack(canvas, XR1_X - 0.175, foot_y[0], XR1_X + 0.175, foot_y[1], MET2)
     canvas.box(MET2, IREF_X[0], foot_y[0], XR1_X + 0.175, foot_y[0] + 1.0)
 
@@ -1231,8 +1170,7 @@ def draw_vco_tail(layout):
     via_stack(canvas, XR2_X - 0.175, foot_y[0], XR2_X + 0.175, foot_y[1], MET1)
     via_stack(canvas, XR2_X - 0.5, foot_y[0], XR2_X + 0.5, foot_y[1], MET4, MET1)
     canvas.box(MET3, TAIL_GATE_X[0], 3.0, XR2_X + 0.5, 4.0)
-    lead = (k2_bar[1] + 0.5, k2_bar[1] + 1.5)
-    canvas.box(MET3, TAIL_GATE_X[0], 3.0, TAIL_GATE_X[1], lead[1])
+    canvas.box(MET3, TAIL_GATE_X[0], 3.0, TAIL_GATE_X[1], bus_y[1] + 2.5)
     canvas.box(MET4, XR2_X - 0.5, GATE_BUS[0], XR2_X + 0.5, foot_y[1])
 
     # resistor ring to the VSS bus
@@ -1246,6 +1184,7 @@ def draw_vco_tail(layout):
 
     # capacitors over the transistors, gate over the ring from the channel
     left_x = LEFT_ARRAY[0]
+    lead = (bus_y[1] + 1.5, bus_y[1] + 2.5)
     left = mim_array(canvas, *LEFT_ARRAY, lead[0])
     via_stack(canvas, TAIL_GATE_X[0], lead[0], TAIL_GATE_X[1], lead[1], MET4, MET3)
     canvas.box(MET4, left_x + 12.0, lead[0], TAIL_GATE_X[1], lead[1])
