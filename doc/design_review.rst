@@ -5,8 +5,11 @@ Before any circuit was designed, concrete cases were worked through the plan, fr
 specification and the locked limits alone, and each fault that a case could show was kept.
 A second pass over the plan later added one case (S1). The first circuit was then read net by
 net and rerun (C1 to C4), and the plans for the drawn core and the model were worked through
-the same way (P1 to P5). Each finding below is stated in our own words, with the test or run that now checks
-it. Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit ab162a9, whose
+the same way (P1 to P5). The drawn core and the model were then read and rerun (D1), and the
+plan for more phase-noise margin and a CI that fits two cores was worked through (Q1 to Q5;
+Q4 concerns the whole macro drawn, which is not built yet). Each finding below is stated in
+our own words, with the test or run that now checks it. Figures are from ``make check`` in
+``.ci/run`` on a fresh clone of commit a9b6f19, whose
 whole-circuit benches simulate the extraction of the drawn vco_core with the buffer and the
 inductor on their schematics, except where the last column names another run or netlist.
 
@@ -29,7 +32,7 @@ inductor on their schematics, except where the last column names another run or 
      - Rows ``band_low_margin`` (at most 2.34 GHz) and ``band_high_margin`` (at least
        2.54 GHz) at ss_cold, ss_hot, ff_cold, ff_hot and the two kept crossings in both
        modes, tune bench on the extracted core. Met: f_low is at most 2.297 GHz
-       (ss_passlow_cold_lowv, high-current mode) and f_high at least 2.588 GHz
+       (ss_passlow_cold_lowv, high-current mode) and f_high at least 2.585 GHz
        (ff_passhigh_hot_lowv, low-current mode).
    * - R2
      - Band overlap fell below 30% at ss_cold. The bank grows 14% at cap high while the
@@ -41,8 +44,8 @@ inductor on their schematics, except where the last column names another run or 
      - C-V bench ``cv`` (vco_varactor schematic) at every corner, rows ``varactor_step_low``
        (10% point at least 0.3 V) and ``varactor_step_high`` (90% point at most 1.5 V):
        0.330 to 1.134 V, met. Row ``overlap_margin`` (at least 35% at ss_cold, both modes):
-       39.2%, met. The lowest overlap at any corner is 38.1% (ff_passhigh_hot_lowv,
-       high-current mode).
+       38.5%, met. The lowest overlap at any corner is 37.8% (ss_hot, high-current
+       mode).
    * - R3
      - The tank swing budget assumed twice the swing that the tail can drive. For a
        current-limited pair the differential swing is (2/pi) I Rp, so at ss_hot in the lowest
@@ -51,9 +54,9 @@ inductor on their schematics, except where the last column names another run or 
      - Swing restated from (2/pi) I Rp, the buffer pair switches fully on 0.25 V, and the
        buffer is held to 360 mV at its two worst corners.
      - Tune and start-up benches print the tank swing at codes 0 and 3 (smallest over VTUNE
-       in low-current mode: 343 mV at ff_passhigh_hot_lowv code 3 to 642 mV at
+       in low-current mode: 342 mV at ff_passhigh_hot_lowv code 3 to 623 mV at
        ss_passlow_cold_lowv code 0). Row ``buffer_swing_margin`` at ss_hot and ff_hot,
-       buffer bench at code 3 with VTUNE 0.2 V and code 0 with VTUNE 1.6 V: 412 mV at
+       buffer bench at code 3 with VTUNE 0.2 V and code 0 with VTUNE 1.6 V: 422 mV at
        ss_hot, met. The crossings give 370 mV at worst (ss_passlow_hot_lowv, Corner
        crossings).
    * - R4
@@ -61,13 +64,14 @@ inductor on their schematics, except where the last column names another run or 
        the peak gain 2 to 3 times larger, and the varactor bias noise enters as FM at that
        peak. The margin to -106 dBc/Hz disappeared.
      - major
-     - 5 kohm gate resistors, VBV decoupled by 22 pF, FM terms at the peak gain, and phase
-       noise taken at every VTUNE point.
+     - Gate resistors of 5 kohm, since lowered to 1.5 kohm (D1 below), VBV decoupled by
+       22 pF, FM terms at each point's own sensitivity, and phase noise taken at every VTUNE
+       point.
      - Row ``phase_noise_margin`` (model bench, high-current mode, worst over every code and
        VTUNE point of the 0.1 V grid with the peak-gain point added, at most -109 dBc/Hz) at
-       every corner: -112.6 dBc/Hz at worst (ff_cold, code 0, VTUNE 0.8 V), met. The varactor
-       gates' term, with the divider's noise in the .noise of the gate nodes, is -117.7 to
-       -118.5 dBc/Hz at the worst point of each corner.
+       every corner: -113.8 dBc/Hz at worst (ff_cold, code 0, VTUNE 1.0 V), met. The varactor
+       gates' term, with the divider's noise in the .noise of the gate nodes, is -122.8 to
+       -124.6 dBc/Hz at the worst point of each corner.
    * - R5
      - VBV collapsed in standby, so every wake-up overstressed the varactor and bank-switch
        oxides and started up to 150 MHz off frequency.
@@ -75,9 +79,9 @@ inductor on their schematics, except where the last column names another run or 
      - VBV and VBB come from the always-on divider in vco_bias (4.1 Mohm, 22 pF and 5.5 pF),
        which settles once at power-up.
      - Oxide bench from the ISS_EN edge to 300 ns, high-current mode, VTUNE 0 and VDD, at
-       every corner: varactor 1.887 V at ff_cold and bank switch 1.852 V at ff_hot, met.
-       Start-up bench: frequency error at 150 ns between -0.15 and -0.29 MHz at every
-       corner. Standby bench at ff_hot with the divider in: 0.88 uA, met.
+       every corner: varactor 1.848 V at ff_cold and bank switch 1.816 V at ff_hot, met.
+       Start-up bench: frequency error at 150 ns within 0.31 MHz at every corner, in both
+       modes. Standby bench at ff_hot with the divider in: 0.88 uA, met.
    * - R6
      - The tail's series switch lowered the tail current by 8 to 11% at ss_hot, and the loop
        gain fell below 2.
@@ -85,10 +89,10 @@ inductor on their schematics, except where the last column names another run or 
      - A replica switch in the diode leg, and a 1 ohm (800 um) ISS_EN switch so one replica
        serves both modes.
      - Rows ``tail_current_low`` and ``tail_current_high`` (within 3% of 2 and 3 mA) at every
-       corner, current bench: 1.981 to 2.047 mA and 2.957 to 3.057 mA, met. The pair reaches
+       corner, current bench: 1.999 to 2.046 mA and 2.978 to 3.045 mA, met. The pair reaches
        13.4 mS at ss_hot (row ``pair_gm`` of vco_pair, extracted), not 15 mS, so the
        small-signal loop gain there is about 1.9; the start-up bench at ss_hot, code 3,
-       still settles in 11.2 ns.
+       still settles in 12.4 ns.
    * - R7
      - An initial condition on the tank nodes does not give a 1 mV imbalance, because the
        operating point drives current through the inductor halves and the tank rings down
@@ -105,11 +109,11 @@ inductor on their schematics, except where the last column names another run or 
        the gain of a step about 0.3 V wide.
      - minor
      - The tune bench resolves VTUNE to 0.05 V, and the row is kept as an unmet stretch row.
-     - Tune bench: peak gain 322 to 536 MHz/V over corners and modes. A 0.02 V sweep at
+     - Tune bench: peak gain 321 to 548 MHz/V over corners and modes. A 0.02 V sweep at
        ff_hot outside CI (``signoff sim signoff/cievco24.toml tune --corner ff_hot --samples 0
        --at vtune_points=71 --at iss1_en=0,1``, extracted core) gives 408.6 and 337.3 MHz/V in
        low- and high-current mode, against 407.8 and 338.2 MHz/V in the sign-off run, so the
-       two agree within 0.3%.
+       two agree within 0.3% (commit ab162a9's design, 12 ns steps).
    * - S1
      - The core is never drawn as one cell, so the rows that the specification holds on the
        extracted core would rest on estimated wiring between the leaves, and a wiring error
@@ -120,7 +124,7 @@ inductor on their schematics, except where the last column names another run or 
      - vco_core is drawn by layout/vco_core.py and passes DRC and LVS in its own
        configuration, whose LVS also catches the planted BAND0 and BAND1 swap. Every
        whole-circuit bench runs on its extraction: band_low, band_high, band_overlap,
-       band_overlap_mismatch (46.54 to 46.60%) and startup (12.4 ns at worst) are met. The
+       band_overlap_mismatch (45.87 to 45.96%) and startup (13.2 ns at worst) are met. The
        drawn core added about 0.2 pF across the tank, which took the band down by about
        240 MHz until the fixed MIM was made smaller (Design failures, Layout).
    * - C1
@@ -132,10 +136,11 @@ inductor on their schematics, except where the last column names another run or 
      - The bank unit (11.6 um) and the varactor (96 fingers, 23.65 um coupling MIMs) grew by
        14% together, and the fixed MIM was sized again on the extracted core (12.3 um). Both
        crossings are corners of the sign-off.
-     - Tune bench at the seven sign-off corners (above, under R1) and ``make crossings`` at
-       the other eleven on the extracted core (Corner crossings): f_low at most 2.297 GHz,
-       f_high at least 2.585 GHz and overlap at least 37.8% everywhere. The varactor oxide
-       peaks at 1.891 V (ss_passlow_hot_highv, crossings run).
+     - Tune bench at the seven sign-off corners (above, under R1): f_low at most 2.297 GHz,
+       f_high at least 2.585 GHz and overlap at least 37.8%. ``make crossings`` at the other
+       eleven crossings on the extracted core, recorded in Corner crossings and made before
+       the 10/1 tail unit and the 1.5 kohm gate resistors, kept every margin row and gave a
+       varactor oxide of at most 1.891 V (ss_passlow_hot_highv). It was not run again.
    * - C2
      - Nothing showed how long VBV, VBB and the tail gate take to settle after VDD rises, so
        the wait before ISS_EN was unknown.
@@ -172,7 +177,7 @@ inductor on their schematics, except where the last column names another run or 
      - Row ``pair_small_drive`` (a 2 mV drive against the pair's small-signal value, at most
        1%): 0.078 to 0.080% at every corner, met. Under the swing the pair reads 104 fF at tt,
        code 0, VTUNE 0.7 V, high-current mode, against 158 fF at its operating point. Row ``model_agreement``:
-       the largest error over 24 points a corner is 0.17 to 0.32%, met.
+       the largest error over 24 points a corner is 0.34 to 0.57%, met.
    * - P2
      - Flicker counted inside the noise factor would fail the phase-noise row by about 7 dB,
        because the pair's drain noise at 1 MHz is about 110 times its white level.
@@ -195,8 +200,7 @@ inductor on their schematics, except where the last column names another run or 
        every capacitor, and the sign-off simulates that netlist through ``extracted``.
      - tt tune run with two VTUNE points, 80,080 points: 310 s of CPU on Magic's netlist,
        35.9 s merged and 25.2 s on the schematic, with band edges within 0.4 MHz of Magic's.
-       ``.ci/run`` took 1548 s of wall time on 8 cores with the model bench and its fault at
-       every corner.
+       ``.ci/run`` took 619 s of wall time on 8 cores and 3,024 s of CPU time (Q3).
    * - P4
      - The extracted core is flat, so probes of its inner nets through the top level of the
        macro were left unresolved.
@@ -204,8 +208,8 @@ inductor on their schematics, except where the last column names another run or 
      - The oxide and power-up benches place the parts of cievco24 at their own top level,
        where signoff rewrites the paths into vco_core. The plates of bank units 1 and 2
        carry no name in the extraction, so unit 0's plates stand for all three.
-     - Oxide bench at every corner on the extracted core: 1.887 V varactor, 1.852 V bank
-       switch and 1.119 V pair oxide at worst, met.
+     - Oxide bench at every corner on the extracted core: 1.848 V varactor, 1.816 V bank
+       switch and 1.091 V pair oxide at worst, met.
    * - P5
      - The tank wiring carries about 20 mA peak, and its resistance is never simulated,
        because the extraction holds capacitance only.
@@ -213,13 +217,72 @@ inductor on their schematics, except where the last column names another run or 
      - The tank nets are 43.9 um met5 planes. The layout script computes their resistance,
        0.116 ohm a side from the pins to the far end of the column, and cievco24 puts it in
        series with the inductor.
-     - Start-up and buffer benches at ss_hot, code 3, with the resistance in: 11.2 ns and
-       412 mV, met. The rebuilt check of the sign-off holds the committed resistance to the
+     - Start-up and buffer benches at ss_hot, code 3, with the resistance in: 12.4 ns and
+       422 mV, met. The rebuilt check of the sign-off holds the committed resistance to the
        one that the script gives.
+   * - D1
+     - The model took the tail's sensitivity at three VTUNE points a code and interpolated, but
+       it peaks between them at the depletion knee of the C-V step. At ff_cold, code 0, a
+       150 uA tail step moved the frequency by 34.7 MHz/mA at 1.0 V, where the model's line
+       gave about 16 to 22, so the worst point read -112.6 dBc/Hz instead of about -109.5.
+     - serious
+     - Every sensitivity is taken at every grid point, as df/dC times each block's direct
+       capacitance change with the source plus its change with swing (drives at 1.05 and 0.95
+       times the swing) times the swing's change with the source (whole-circuit transients).
+       The gate resistors went from 5 to 1.5 kohm and the tail unit to 10/1 (Q1) to lower
+       the two leading terms.
+     - Row ``tail_sensitivity_knee`` (at most 10% at ff_cold): the model reads -28.3 MHz/mA
+       at 1.0 V against -27.9 for a 150 uA step and -26.8 for a 60 uA step of the whole
+       circuit, 1.5%, met. The model bench prints the check at every corner, 0.5 to 9.3%.
+       Phase noise is -113.8 dBc/Hz at worst (ff_cold, code 0, VTUNE 1.0 V) and -116.6 at
+       tt. The design targets of -116 and -118 dBc/Hz are not met after three attempts
+       (Design failures, Phase-noise target) and stand in signoff/pending.
+   * - Q1
+     - Lengthening only the tail devices breaks the mirror. At L = 1 um with the diode left
+       at 5/0.5 the tail settles at 2.491 mA at ff_cold.
+     - serious
+     - One 10/1 unit for the diode, both tail devices and the buffer's 12 tail units, in the
+       same common-centroid row at a 2.5 um pitch. The 60 um replica switch still centres
+       both modes.
+     - Rows ``tail_current_low`` and ``tail_current_high``: 1.999 to 2.046 mA and 2.978 to
+       3.045 mA, met. Row ``buffer_swing_margin``: 422 mV at ss_hot, met. The tail's
+       current noise at 1 MHz fell 3.3 to 3.5 dB against 5/0.5 (development .noise runs of
+       vco_tail alone at tt and ff_cold).
+   * - Q2
+     - The enable kick grows with the tail's gate area, because the channel charge forms
+       from the filter capacitor: 4.9% at L = 1 um and about 19% at 2 um.
+     - serious
+     - XK, a 60/1 device with its gate on the filter node and its source and drain on
+       ISS_EN, returns the charge as its channel vanishes on the same edge.
+     - Row ``tail_kick`` (tail current at 150 ns against its final value, -3 to 3%, both
+       modes): -1.48 to 1.73%, met. Start-up 13.2 ns at worst and the tail filter corner
+       22.0 to 42.6 kHz (vco_tail schematic), met.
+   * - Q3
+     - The named levers could not bring CI to 60 CPU minutes, because the model's time was
+       its 79 whole-circuit transients of 12,000 points a corner, and its fault reran all
+       seven corners.
+     - serious
+     - Perturbations run as 12 ns segments of one transient a point, the fault is judged at
+       one corner (Q5), and the 1.5 kohm gate resistors let the tune staircase step every
+       5 ns and the varactor drives settle in 12 ns.
+     - ``time .ci/run`` on a fresh clone: 3,024 s of CPU (49 min 29 s user, 55 s system) and
+       10 min 19 s of wall time on 8 cores, against 3,600 s. The README's Cost section
+       gives every bench's share.
+   * - Q5
+     - After the tail levers the model fault's catch against -106 dBc/Hz shrinks to about
+       1.4 dB or a miss, because three quarters of its lift is the diode's own flicker.
+     - major
+     - The fault is aimed at ``phase_noise_margin_ff_cold`` (-109 dBc/Hz at ff_cold alone),
+       and ``phase_noise_margin`` keeps the margin at every corner. The design was not
+       weakened for it.
+     - Fault ``tail_filter_drawn_short`` is caught by that row at -105.7 dBc/Hz, 3.3 dB past
+       the margin. With the 20/2 unit that was tried and not kept it read -108.1 dBc/Hz
+       (development run at ff_cold), only 0.9 dB past.
 
 The same pass also worked through the tail low-pass corner, the enable kick, ISS_1_EN
 toggling, the TAIL headroom at 1.62 V, the supply current, standby leakage, the steady-state
 varactor oxide, the MIM area and the simulation count, and found them sound. Of these, the
-low-pass corner (23 to 44 kHz, tail bench), the supply current (5.80 mA at tt) and the
-standby current are measured by benches in CI. The enable kick (below 2% of the tail current)
-was measured on a development bench of vco_tail alone and is not a CI row.
+low-pass corner (22 to 43 kHz, tail bench), the supply current (5.86 mA at tt) and the
+standby current are measured by benches in CI. The enable kick, first measured below 2% of the
+tail current on a development bench of vco_tail alone, is now held by the row ``tail_kick``
+(Q2).

@@ -2,9 +2,9 @@
 
 cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the frequency synthesizer of a Bluetooth Low Energy microcontroller, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). An all-NMOS cross-coupled pair drives a tank made of a 3 nH centre-tapped inductor, two AC-coupled inversion-mode varactors, a fixed MIM and a 2-bit switched MIM bank that gives four overlapping sub-bands. A CML buffer drives the divide-by-two stage that follows.
 
-The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 12 ns at the worst corner, on frequency.
+The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 13 ns at the worst corner, on frequency.
 
-The phase noise at 1 MHz is estimated at -112.6 dBc/Hz at the worst corner (ff_cold) and -115.2 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with sensitivities from small perturbations of the whole circuit. Its oscillation frequency is within 0.33% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
+The phase noise at 1 MHz is estimated at -113.8 dBc/Hz at the worst corner (ff_cold) and -116.6 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with its sensitivity taken at every point of the tuning grid. Its oscillation frequency is within 0.58% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
 
 The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_core, by one klayout.db script, and every bench of the whole circuit simulates its extraction. The buffer and the inductor, which stay outside the drawn core, are simulated on their schematics. Every block is a hand-written SPICE subcircuit.
 
@@ -33,11 +33,11 @@ The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_c
 | cievco24 | top level: vco_core, tank_inductor, vco_buffer, the tank route resistance and estimated leads |
 | vco_core | the five core leaves below, drawn and extracted as one cell |
 | vco_pair | cross-coupled nfet_01v8 pair, 2 x 120/0.15 um in 5 um fingers, with dummies |
-| vco_varactor | two nfet_01v8 inversion-mode varactors (384/0.35 um), 2.2 pF coupling MIMs, 5 kohm res_high_po gate bias |
+| vco_varactor | two nfet_01v8 inversion-mode varactors (384/0.35 um), 2.2 pF coupling MIMs, 1.5 kohm res_high_po gate bias |
 | vco_bank | fixed MIM (2 x 12.3 um squares), two-bit switched MIM bank (bit 1 is two units of bit 0, 11.6 um squares), switch bias through res_high_po, control inverters |
-| vco_tail | reference diode with replica switch, 251 kohm and 20 pF low-pass, 8-unit and 4-unit tail devices, ISS_EN and ISS_1_EN switches |
+| vco_tail | reference diode with replica switch, 251 kohm and 20 pF low-pass, 8-unit and 4-unit tail devices of one 10/1 um unit, ISS_EN and ISS_1_EN switches, enable kick compensator |
 | vco_bias | always-on divider of 50 identical res_high_po units (4.4 Mohm): VBV = 0.74 VDD (22 pF), VBB = 0.72 VDD (5.5 pF) |
-| vco_buffer | AC-coupled CML pair with 217 ohm res_high_po loads, 12-unit tail mirrored from IREF, ISS_EN switch |
+| vco_buffer | AC-coupled CML pair with 217 ohm res_high_po loads, tail of 12 of the tail unit's 10/1 units mirrored from IREF, ISS_EN switch |
 | tank_inductor | two 1.5 nH halves with 2.3 ohm each (Q = 10 at 2.44 GHz); a lumped model that stays outside the drawn core |
 
 ## Layout
@@ -51,15 +51,15 @@ vco_core is 436.8 x 200.7 um (87,666 um2). The tank leaves stand in one column o
 | vco_pair | 38.8 x 14.2 | drains A B B A on one diffusion, the cell a half turn of itself with TANKP and TANKN exchanged, end dummies, guard ring | 50 | 107 |
 | vco_varactor | 57.7 x 75.8 | P and N halves and their coupling MIMs mirrored about the axis, every gate finger contacted at both ends | 198 | 390 |
 | vco_bank | 85.7 x 86.7 | three identical units, each symmetric about the axis, bit 1's two units either side of bit 0 | 68 | 307 |
-| vco_tail | 123.0 x 134.5 | unit row dummy A A B A A B D B A A B A A dummy (A the 2 mA device, B the 1 mA device, D the reference), all centroids on D; eleven identical MIM units | 94 | 1,301 |
+| vco_tail | 123.0 x 152.3 | unit row dummy A A B A A B D B A A B A A dummy at a 2.5 um pitch (A the 2 mA device, B the 1 mA device, D the reference), all centroids on D; the kick compensator above the row; eleven identical MIM units | 100 | 1,352 |
 | vco_bias | 212.0 x 105.0 | 50 identical resistor units in one array with a dummy at each end, 15 identical MIM units | 67 | 1,327 |
-| vco_core | 436.8 x 200.7 | the above, one VSS that taps the substrate | 477 | 3,897 |
+| vco_core | 436.8 x 200.7 | the above, one VSS that taps the substrate | 483 | 3,949 |
 
-Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about twelve times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (139 elements). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
+Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about twelve times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (140 devices). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
 
 ## Operation
 
-After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the divider charges VBV and VBB and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 12 ns of ISS_EN rising, on frequency.
+After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the divider charges VBV and VBB and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
 
 The macro has no feedback amplifier and no self-biased block. The tail mirrors the external IREF, and the varactor and bank biases come from a passive divider, so there is no loop whose stability or bias start-up needs showing. The only start-up is the oscillator's own, which the startup row holds at every corner.
 
@@ -83,50 +83,54 @@ The macro has no feedback amplifier and no self-biased block. The tail mirrors t
 
 ## Results
 
-The figures below were made by `make check` in `.ci/run` on a fresh clone of commit ab162a9, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit a9b6f19, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
 | typical_coverage (%), extracted core | at least 100, at tt | 100 |  |  |  |  |  |  |
-| band_low (GHz), extracted core | at most 2.36 | 2.191 | 2.104 | 2.103 | 2.287 | 2.281 | 2.296 | 2.094 |
-| band_high (GHz), extracted core | at least 2.52 | 2.699 | 2.601 | 2.595 | 2.803 | 2.787 | 2.806 | 2.588 |
-| band_overlap (%), extracted core | at least 30 | 46.6 | 39.2 | 38.6 | 52.4 | 51.4 | 49.4 | 38.1 |
-| band_overlap_mismatch (%), 10 samples, extracted core | at least 30, at tt | 46.54 to 46.60 |  |  |  |  |  |  |
-| startup (ns), extracted core | at most 150 | 8.0 | 7.8 | 11.2 | 6.1 | 9.0 | 6.8 | 12.4 |
-| buffer_swing (mV), extracted core and buffer schematic | at least 300 | 488 | 499 | 412 | 485 | 442 | 426 | 425 |
-| phase_noise (dBc/Hz), model | at most -106 | -115.2 | -116.7 | -115.7 | -112.6 | -113.2 | -114.3 | -115.4 |
-| supply_current (mA), extracted core and buffer schematic | at most 12, at tt | 5.80 |  |  |  |  |  |  |
+| band_low (GHz), extracted core | at most 2.36 | 2.193 | 2.107 | 2.105 | 2.290 | 2.282 | 2.297 | 2.097 |
+| band_high (GHz), extracted core | at least 2.52 | 2.696 | 2.598 | 2.591 | 2.808 | 2.791 | 2.803 | 2.585 |
+| band_overlap (%), extracted core | at least 30 | 45.9 | 38.5 | 37.8 | 51.9 | 50.9 | 48.8 | 38.0 |
+| startup (ns), extracted core | at most 150 | 8.3 | 8.4 | 12.4 | 5.9 | 9.0 | 7.4 | 13.2 |
+| buffer_swing (mV), extracted core and buffer schematic | at least 300 | 498 | 513 | 422 | 487 | 445 | 436 | 431 |
+| phase_noise (dBc/Hz), model | at most -106 | -116.6 | -118.0 | -116.7 | -113.8 | -114.8 | -116.0 | -116.6 |
+| supply_current (mA), extracted core and buffer schematic | at most 12, at tt | 5.86 |  |  |  |  |  |  |
 | standby_current (uA), extracted core and buffer schematic | at most 2, at ff_hot |  |  |  |  | 0.88 |  |  |
-| varactor_oxide (V), extracted core | at most 1.98 | 1.729 | 1.572 | 1.568 | 1.887 | 1.886 | 1.607 | 1.569 |
-| tail_filter (kHz), vco_tail schematic | at most 100 | 31.4 | 26.1 | 24.3 | 41.3 | 38.3 | 44.2 | 22.7 |
-| model_agreement (%), model | at most 1 | 0.26 | 0.32 | 0.32 | 0.17 | 0.18 | 0.32 | 0.17 |
-| phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | -115.2 |  |  |  |  |  |  |
-| vco_gain (MHz/V), stretch, extracted core | at most 120 | 456 | 501 | 379 | 533 | 408 | 536 | 375 |
+| varactor_oxide (V), extracted core | at most 1.98 | 1.694 | 1.543 | 1.539 | 1.848 | 1.846 | 1.564 | 1.548 |
+| tail_filter (kHz), vco_tail schematic | at most 100 | 30.4 | 25.4 | 23.6 | 39.8 | 37.0 | 42.6 | 22.0 |
+| model_agreement (%), model | at most 1 | 0.47 | 0.57 | 0.54 | 0.37 | 0.34 | 0.57 | 0.34 |
+| phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | -116.6 |  |  |  |  |  |  |
+| vco_gain (MHz/V), stretch, extracted core | at most 120 | 458 | 502 | 376 | 543 | 410 | 548 | 373 |
 
-The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 64 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 68 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv).
+The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 63 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 65 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv). The mismatch run's ten samples give an overlap of 45.87 to 45.96% at tt (band_overlap_mismatch).
 
-The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row, the phase-noise stretch row included, is met.
+The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row of the specification, the phase-noise stretch row included, is met.
 
-The project adds rows of its own for the design review's tests, from the same run. All are met.
+The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick row gives the low-current and the high-current mode at each corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
-| band_low_margin (GHz), extracted core | at most 2.34 |  | 2.104 | 2.103 | 2.287 | 2.281 | 2.296 |  |
-| band_high_margin (GHz), extracted core | at least 2.54 |  | 2.601 | 2.595 | 2.803 | 2.787 |  | 2.588 |
-| overlap_margin (%), extracted core | at least 35 at ss_cold |  | 39.2 |  |  |  |  |  |
+| band_low_margin (GHz), extracted core | at most 2.34 |  | 2.107 | 2.105 | 2.290 | 2.282 | 2.297 |  |
+| band_high_margin (GHz), extracted core | at least 2.54 |  | 2.598 | 2.591 | 2.808 | 2.791 |  | 2.585 |
+| overlap_margin (%), extracted core | at least 35 at ss_cold |  | 38.5 |  |  |  |  |  |
 | varactor_step_low (V), vco_varactor schematic | 10% point of the C-V step at least 0.3 | 0.447 | 0.330 | 0.330 | 0.574 | 0.561 | 0.335 | 0.353 |
 | varactor_step_high (V), vco_varactor schematic | 90% point at most 1.5 | 0.901 | 0.687 | 0.877 | 0.943 | 1.134 | 0.690 | 0.902 |
-| buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 412 |  | 442 |  |  |
-| tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.014 | 1.992 | 1.981 | 2.047 | 2.040 | 1.995 | 1.989 |
-| tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.011 | 2.983 | 2.957 | 3.057 | 3.043 | 2.990 | 2.962 |
-| switch_oxide (V), extracted core | at most 1.98 | 1.698 | 1.540 | 1.542 | 1.852 | 1.852 | 1.582 | 1.542 |
-| pair_oxide (V), extracted core | at most 1.98 | 1.074 | 1.077 | 1.057 | 1.092 | 1.103 | 1.119 | 1.011 |
+| buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 422 |  | 445 |  |  |
+| tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.023 | 1.999 | 2.006 | 2.046 | 2.042 | 2.008 | 2.007 |
+| tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.014 | 2.997 | 2.978 | 3.045 | 3.042 | 2.990 | 2.986 |
+| tail_kick (%), extracted core | -3 to 3, both modes, at 150 ns against the final tail current | -0.86, 1.73 | -0.32, 1.38 | -0.24, 1.11 | -1.48, 1.47 | -0.34, 1.11 | -0.59, 1.51 | -0.61, 1.15 |
+| switch_oxide (V), extracted core | at most 1.98 | 1.667 | 1.513 | 1.516 | 1.815 | 1.816 | 1.544 | 1.521 |
+| pair_oxide (V), extracted core | at most 1.98 | 1.053 | 1.072 | 1.046 | 1.056 | 1.064 | 1.091 | 1.002 |
 | powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 138 | 163 | 176 | 107 | 115 | 100 | 188 |
-| powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.332 | 1.205 | 1.199 | 1.465 | 1.465 | 1.199 | 1.198 |
-| phase_noise_margin (dBc/Hz), model | at most -109, every code and VTUNE point | -115.2 | -116.7 | -115.7 | -112.6 | -113.2 | -114.3 | -115.4 |
-| pair_small_drive (%), model bench on the extracted core | at most 1 | 0.080 | 0.079 | 0.079 | 0.078 | 0.080 | 0.079 | 0.080 |
+| powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.332 | 1.206 | 1.199 | 1.465 | 1.465 | 1.199 | 1.199 |
+| phase_noise_margin (dBc/Hz), model | at most -109, every code and VTUNE point | -116.6 | -118.0 | -116.7 | -113.8 | -114.8 | -116.0 | -116.6 |
+| phase_noise_margin_ff_cold (dBc/Hz), model | at most -109, at ff_cold |  |  |  | -113.8 |  |  |  |
+| tail_sensitivity_knee (%), model and extracted core | at most 10, at ff_cold |  |  |  | 1.5 |  |  |  |
+| pair_small_drive (%), model bench on the extracted core | at most 1 | 0.079 | 0.080 | 0.080 | 0.078 | 0.079 | 0.079 | 0.079 |
 
-Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 343 mV (ff_passhigh_hot_lowv, code 3) to 642 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 543 to 962 mV in high-current mode. The supply current is 4.76 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.29 MHz of the final frequency at every corner.
+All of these are met. Two design targets are not, and signoff/pending lists them with their best figures: phase_noise_target (at most -116 dBc/Hz at every corner) reads -118.0, -116.7, -116.0 and -116.6 dBc/Hz at ss_cold, ss_hot, ss_passlow_cold_lowv and ff_passhigh_hot_lowv but -116.6, -113.8 and -114.8 at tt, ff_cold and ff_hot, and phase_noise_typical_target (at most -118 dBc/Hz at tt) reads -116.6. Three attempts at them are recorded in Design failures (Phase-noise target).
+
+Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 342 mV (ff_passhigh_hot_lowv, code 3) to 623 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 543 to 936 mV in high-current mode. The supply current is 4.83 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.31 MHz of the final frequency at every corner and in both modes.
 
 ### Drawn cells
 
@@ -135,13 +139,13 @@ Each drawn cell has a configuration of its own in signoff/, which runs Magic's a
 | configuration | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | vco_pair | pair_gm, one device at 1 mA (mS) | at least 13 | 15.54 | 13.39 | 19.74 |
-| vco_varactor | varactor_span, 0.2 to 1.6 V at 2.44 GHz with the bias (fF) | at least 190 | 217.9 | 220.7 | 208.9 |
+| vco_varactor | varactor_span, 0.2 to 1.6 V at 2.44 GHz with the bias (fF) | at least 190 | 217.8 | 220.6 | 208.7 |
 | vco_bank | bank_bit_ratio, bit 1 step over bit 0 step | 1.98 to 2.02 | 1.996 | 1.997 | 1.996 |
-| vco_tail | tail_filter (kHz) | at most 100 | 30.0 | 23.3 | 39.2 |
+| vco_tail | tail_filter (kHz) | at most 100 | 29.0 | 22.7 | 37.8 |
 | vco_bias | vbv_ratio and vbb_ratio | 0.735 to 0.745, 0.715 to 0.725 | 0.740, 0.720 | 0.740, 0.720 | 0.740, 0.720 |
-| vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.699, 2.184 | 2.594, 2.096 | 2.808, 2.283 |
+| vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.696, 2.185 | 2.590, 2.096 | 2.807, 2.285 |
 
-vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants two circuit slips. Tail filter resistors a tenth as long in vco_tail's schematic are caught by tail_filter. Tail filter resistors drawn and entered at a hundredth of their length, for which `make merged` draws and extracts the core again, lift the tail current noise that the model bench reads, and phase_noise catches them.
+vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants two circuit slips. Tail filter resistors a tenth as long in vco_tail's schematic are caught by tail_filter (207 to 397 kHz). Tail filter resistors drawn and entered at a hundredth of their length, for which `make merged` draws and extracts the core again, lift the tail current noise that the model bench reads, and phase_noise_margin_ff_cold catches them at -105.7 dBc/Hz. That row holds the -109 dBc/Hz margin at ff_cold alone, where the tail's path through the swing is largest, so the fault reruns the model bench at one corner.
 
 ### Model
 
@@ -151,29 +155,29 @@ The model bench (`python3 -m vcomodel.bench`, bench `model` of cievco24.toml) ru
 - each block driven by a tank sinusoid at that amplitude and frequency, with its capacitance and loss from the fundamental of its current (the varactor at every point of a 0.1 V grid, and again with its gates 10 mV higher);
 - .noise of vco_core with its tank nodes held, for the pair's differential and the tail's common current and the varactor gate and bias node voltages;
 - in high-current mode, the same transient goes on in 12 ns segments with a 15 mV gate offset on one pair device, the tail current raised by 150 uA and, at the peak-gain point, VDD raised by 30 mV, each followed by an unperturbed segment. Each segment is measured over its last 5 ns against the unperturbed segments either side, interpolated in time, which takes out the start-up's slow drift;
-- each block again at 1.05 times the swing, the pair with 150 uA more tail current and with the gate offset, and the bank and the buffer input with VBB 15 mV higher (the varactor at 1.05 times the swing at every grid point);
-- VBV forced at code 0's peak-gain point in two transients of their own, because the varactor gates follow VBV through their 16 ns bias time constant, too slowly for a segment, and after the model, the tail raised by 60 and 150 uA at code 0's grid point where the model's tail sensitivity is largest.
+- each block again at 1.05 and at 0.95 times the swing, the pair with 150 uA more tail current and with the gate offset, and the bank and the buffer input with VBB 15 mV higher (the varactor at both swings at every grid point);
+- VBV forced at code 0's peak-gain point in two transients of their own, because the varactor gates follow VBV through their bias time constant (6 ns at most), too slowly for a segment, and after the model, the tail raised by 60 and 150 uA at code 0's grid point where the model's tail sensitivity is largest.
 
-The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBB from the loss that it adds to the bank and the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
+The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing (a central difference of the two drives) times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBB from the loss that it adds to the bank and the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
 
-| corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -115.2 | 0, 0.70 | -127.9 | -126.3 | -124.2 | -122.5 | -131.5 | -118.0 | -151.8 |
-| ss_cold | -116.7 | 0, 0.55 | -128.7 | -127.0 | -124.8 | -138.7 | -145.7 | -118.4 | -152.5 |
-| ss_hot | -115.7 | 0, 0.65 | -126.6 | -124.5 | -123.8 | -130.3 | -136.8 | -117.9 | -152.6 |
-| ff_cold | -112.6 | 0, 0.80 | -129.2 | -127.9 | -124.5 | -115.1 | -126.8 | -118.3 | -155.3 |
-| ff_hot | -113.2 | 0, 0.90 | -127.1 | -125.3 | -123.5 | -117.3 | -126.3 | -117.7 | -152.6 |
-| ss_passlow_cold_lowv | -114.3 | 0, 0.55 | -129.1 | -127.5 | -124.7 | -117.9 | -131.2 | -118.5 | -149.4 |
-| ff_passhigh_hot_lowv | -115.4 | 0, 0.70 | -126.4 | -124.6 | -123.5 | -127.7 | -131.8 | -117.9 | -155.8 |
+| corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM | knee VTUNE (V): tail sensitivity, model and 150 uA step (MHz/mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -116.6 | 0, 0.90 | -127.0 | -125.4 | -122.7 | -121.6 | -131.6 | -123.8 | -149.8 | 0.9: -16.7, -16.6 |
+| ss_cold | -118.0 | 0, 0.40 | -128.3 | -126.7 | -124.0 | -123.9 | -144.1 | -123.9 | -152.9 | 0.4: 12.6, 12.9 |
+| ss_hot | -116.7 | 3, 0.65 | -123.8 | -121.5 | -122.2 | -132.9 | -156.0 | -124.4 | -157.0 | 0.9: -8.6, -9.3 |
+| ff_cold | -113.8 | 0, 1.00 | -128.1 | -126.9 | -122.9 | -115.8 | -127.1 | -123.9 | -153.1 | 1.0: -28.3, -27.9 |
+| ff_hot | -114.8 | 0, 1.10 | -126.0 | -124.3 | -122.0 | -118.6 | -126.2 | -123.2 | -150.5 | 1.2: -24.3, -22.8 |
+| ss_passlow_cold_lowv | -116.0 | 0, 0.70 | -128.1 | -126.4 | -123.1 | -119.7 | -132.9 | -122.8 | -146.9 | 0.8: -19.6, -21.7 |
+| ff_passhigh_hot_lowv | -116.6 | 3, 0.70 | -123.5 | -121.5 | -121.8 | -137.8 | -143.3 | -124.6 | -159.4 | 0.9: -12.1, -11.9 |
 
-The tail's own current noise, as frequency modulation, leads at the fast corners, where the tank's amplitude moves the frequency most, and the varactor gates' 5 kohm resistors and the VBV divider lead elsewhere. The model's VBV sensitivity, from the varactor drive, is within 4.5% of the whole circuit's at every corner.
+The tail's own current noise, as frequency modulation through the swing, leads at the fast corners, at the depletion knee of the C-V step in the highest band. Elsewhere the white terms, the tail's noise near twice the carrier and the pair's, lead with the varactor gates' 1.5 kohm resistors and the VBV divider. The last column checks the model's tail sensitivity against a whole circuit with the tail raised by 150 uA at code 0's grid point where the model's is largest: within 9.3% at every corner and 1.5% at ff_cold, where the row tail_sensitivity_knee holds it to 10%. The model's VBV sensitivity, from the varactor drive, is within 4.5% of the whole circuit's at every corner.
 
 ## Benches
 
 | bench | what it does | figures |
 |---|---|---|
-| tune | whole circuit, four codes, VTUNE from 0.2 to 1.6 V in 0.05 V steps of 12 ns (two points, 60 ns apart, for the mismatch run) | covered_pct, f_low_ghz, f_high_ghz, overlap_min_pct, kvco_max_mhz_per_v, swing at codes 0 and 3, idd_ma |
-| startup | code 3 at VTUNE 0.2 V, low-current mode; ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run starts enabled and gives the final swing | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns |
+| tune | whole circuit, four codes, VTUNE from 0.2 to 1.6 V in 0.05 V steps of 5 ns after 25 ns at 0.2 V (two points, 30 ns apart, for the mismatch run) | covered_pct, f_low_ghz, f_high_ghz, overlap_min_pct, kvco_max_mhz_per_v, swing at codes 0 and 3, idd_ma |
+| startup | code 3 at VTUNE 0.2 V, low-current mode (high-current mode too for tail_kick); ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run of 100 ns starts enabled and gives the final swing, frequency and tail current | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns, itail_kick_pct |
 | buffer | low-current mode, code 3 at VTUNE 0.2 V and code 0 at VTUNE 1.6 V | swing_mv and the tank swing |
 | current | high-current and low-current mode, average over 20 ns of oscillation | idd_high_ma, tail currents |
 | standby | ISS_EN low with IREF running, from a 200 ns transient | idd_off_ua |
@@ -182,7 +186,7 @@ The tail's own current noise, as frequency modulation, leads at the fast corners
 | cv | vco_varactor with vco_bias, small-signal C and Q at 2.44 GHz over VTUNE | step10_v, step90_v, span |
 | powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB and the tail gate to 1%, oxide during the ramp |
 | range (vco_core) | the drawn core with the inductor and the buffer, code 0 at VTUNE 1.6 V and code 3 at 0.2 V | f_top_ghz, f_bottom_ghz |
-| model | the model bench at one corner: block drives, .noise of the held core and whole-circuit transients with perturbations (Model, above) | pn_1mhz_dbc, f_error_max_pct, pair_small_drive_error_pct, each contributor at the worst point |
+| model | the model bench at one corner: block drives, .noise of the held core and whole-circuit transients with perturbations (Model, above) | pn_1mhz_dbc, f_error_max_pct, pair_small_drive_error_pct, tail_knee_error_pct, each contributor at the worst point |
 | pair_gm, varactor_cv, bank_cap, tail, bias_ratio | each drawn leaf alone, in its own configuration | gm, C-V span, capacitance and Q of each code, filter corner, divider ratios |
 
 The oxide and powerup benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND, ISS_1_EN (1 kohm), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune and start-up decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
@@ -203,4 +207,22 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-One time point of the whole circuit costs 0.45 ms of CPU time on the merged extraction of vco_core, 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s on one thread, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0`). The model bench makes 46 ngspice runs a corner on one thread, one after another. Its whole-circuit transients are one a point, 25 ns long in low-current mode and 61 or 85 ns in high-current mode with their segments, about 300,000 points in all. The block drives settle for 10 ns (26 ns for the varactor) and then run six cycles. The bench took 189 s of CPU time at tt and 203 s at ff_cold (`/usr/bin/time signoff sim signoff/cievco24.toml model --corner tt --samples 0 --out build/model_tt`, two corners at once on a shared machine), against 454 and 472 s for the earlier bench with a 60 ns transient for every case. The sign-off runs the bench at the seven corners and again at each corner under its planted fault. Besides the model bench, `make check` runs about 170 transients of about 6.6 million time points, plus the AC runs. In all it took 1548 s of wall time on 8 cores with `.ci/run` on a fresh clone of commit ab162a9, of which cievco24's rows took 685 s and its two faults 805 s, the core's extraction again included.
+`.ci/run` on a fresh clone of commit a9b6f19, with an empty HOME on 8 cores, took 10 min 19 s of wall time and 3,024 s of CPU time (49 min 29 s user and 55 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. Every row keeps its corners.
+
+The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at one corner on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`), on the present design for tune, startup and model and on commit 5be0e24's design for the others, and the last column multiplies the two. The mismatch runs of the tune bench were not timed alone and are scaled from the full runs by their time points.
+
+| bench or configuration | runs | time points a run | CPU a run (s) | CPU in all (s) |
+|---|---|---|---|---|
+| tune, 0.05 V steps, both modes and typical_coverage | 15 | 132,080 | 55 | 825 |
+| tune, mismatch run, two VTUNE points | 10 | 44,080 | about 18 | 180 |
+| startup (startup row, and tail_kick in both modes) | 21 | 26,048 | 11 | 231 |
+| oxide | 7 | 60,048 | 29 | 204 |
+| powerup | 7 | 26,579 | 12 | 84 |
+| buffer, current, standby, tail, cv | 29 | 2,008 to 12,040 | 1 to 11 | 166 |
+| model, 46 ngspice runs a corner | 7 | about 367,000 | 142 (tt) to 148 (ff_cold) | 1,020 |
+| faults: the model at ff_cold after `make merged`, and the tail bench at seven corners | | | | 163 |
+| vco_pair, vco_varactor, vco_bank, vco_tail, vco_bias and vco_core configurations (DRC, LVS, extraction, own rows, layout fault) | 6 | | 6 to 69 | 123 |
+
+The estimate adds up to about 3,000 s, near the 3,024 s measured. One time point of the whole circuit costs about 0.42 ms of CPU on the merged extraction of vco_core (tt tune run), 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0` on commit ab162a9).
+
+Three changes took CI from about 127 CPU minutes (commit ab162a9) to 50. The model bench runs each operating point's perturbations as 12 ns segments of one transient after a 25 ns start-up instead of a 60 ns transient for every case, which took it from about 460 to 145 s a corner. Its planted fault is judged by a row at ff_cold alone, so it reruns one corner instead of seven. The 1.5 kohm gate resistors settle the varactor gates within 6 ns, so the tune staircase steps every 5 ns instead of 12 ns (55 against 132 s a run at tt, with the same band edges and the gain within 0.6%), and the varactor drives settle for 12 ns instead of 26 ns.

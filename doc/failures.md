@@ -20,6 +20,24 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 **Buffer swing short at a crossing.** On the extracted core the buffer gave 351 mV with slow transistors and low passives at 105 C and 1.62 V, against the 360 mV margin, because low passives take about 7% off its res_high_po loads. The loads went from 195 to 217 ohm, which gives 370 mV there.
 
+**Tail unit lengthened alone.** Lengthening only the tail devices to L = 1 um (w 80 and 40) left the diode at 5/0.5 and settled at 2.491 mA at ff_cold, against 1.94 to 2.06 mA. The diode, both tail devices and the buffer's 12 tail units are now one 10/1 unit, which holds 1.999 to 2.046 mA in low-current mode and 2.978 to 3.045 mA in high-current mode over the seven corners (current bench on the extracted core, sign-off run of commit a9b6f19).
+
+**Enable kick from the longer unit.** At 10/1 the tail devices draw four times the channel charge from the filter capacitor when ISS_EN rises, and on a development bench of vco_tail alone the tail sagged 3.9 to 6.8% at 150 ns (tt and ff_cold), against 1.9% at 5/0.5. XK, a 60/1 device with its gate on the filter node and its source and drain on ISS_EN, gives the charge back as its channel vanishes on the same edge. The start-up bench gives -1.48 to +1.73% in both modes at every corner on the extracted core (tail_kick, sign-off run of commit a9b6f19).
+
+**One kick compensator for two modes at 20/2.** At 20/2 the uncompensated kick is near 11% in low-current mode and 22% in high-current mode (extrapolated from a sweep on the extracted core), so one compensator on ISS_EN leaves one mode outside 3% whatever its size, because 8 units switch in one mode and 12 in the other. A second compensator for the 1 mA branch, whose source and drain rise only when ISS_EN and ISS_1_EN are both high (an NMOS pass device from ISS_EN gated by ISS_1_EN, a long NMOS pull-down), held -0.75 to +0.31% at every corner. That design was not kept, for the reasons under Phase-noise target.
+
+**Gate resistors below 1.5 kohm.** The kit's res_high_po needs a body of at least 0.5 um, and at w = 0.35 um its contact heads alone give about 0.96 kohm, so 1 kohm needs the 0.69 um resistor. The model bench gave 0.14 dB worse at tt for 1 kohm than for 1.5 kohm, because the resistors' tank loss (12% against 8.5%) takes back what the gate term gains, so the gate resistors are 1.5 kohm at 0.35 x 0.54 um.
+
+**Phase-noise target.** The design targets are -116 dBc/Hz at every corner and -118 dBc/Hz at tt (model). Three attempts were made on the extracted core after the model took its sensitivities at every grid point, each with a development run of the model bench at tt and ff_cold:
+
+| attempt | tt (dBc/Hz) | ff_cold (dBc/Hz) | result |
+|---|---|---|---|
+| 10/1 tail unit with XK, 1.5 kohm gate resistors | -116.58 | -113.85 | kept; model agreement 0.47 and 0.37%, knee check 0.5 and 1.5% |
+| 20/2 tail unit with two compensators, 1.5 kohm | -117.13 | -115.20 | not kept; model agreement 0.96 and 0.83%, knee check 6.6 and 11.2% |
+| attempt 1 with a 1.9 pF MIM from TAIL to VSS | -115.55 | not run | not kept; worse, model agreement 1.76%, knee check 27% |
+
+At ff_cold the tail's noise through the swing at the depletion knee of the C-V step leads (-115.8 dBc/Hz in attempt 1), and at 1 MHz the 20/2 unit lowers the tail's current noise by only 3.5 dB more than the 10/1 unit, because the channel's thermal noise (about a fifth of the power at 20/2) does not fall with gate area. About two thirds of the swing's pull on the frequency at the knee is the pair's own capacitance, which rises with swing. At tt the tail's noise near twice the carrier leads (-122.7 dBc/Hz), and the TAIL capacitor that should shunt it made it worse. The model drives the pair with a tank sinusoid of fixed common mode, while the tail node and the tank's common mode move at twice the carrier, so the more capacitance hangs on the tail node, the less the model holds (attempts 2 and 3). The 20/2 unit also left the planted tail-filter fault only 0.9 dB past the -109 dBc/Hz margin at ff_cold (-108.08). Both targets stay in the pending list with attempt 1's figures.
+
 ## Layout
 
 **MIM contacts split under via4.** The first bank had via4 from the met5 tank straps over the via3 array of each MIM top plate. Magic read the stacked cuts as MIM contacts narrower than 0.32 um and flagged three of them. Each top plate now carries via3 on one half and via4 on the other.
@@ -43,6 +61,8 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 **Magic's number suffixes.** The finger merge first failed on `ps=1.6731k`. It now reads SPICE suffixes.
 
 **Range bench short of cycles.** The core's range bench at ss_hot found no 170th rising crossing in 80 ns at 2.09 GHz. It measures 100 cycles from the 50th.
+
+**Tail unit outside the common plate.** When the unit row went to a 2.5 um pitch for the 10/1 unit, the first A unit's source lay left of the met2 plate that joins the 2 mA device's sources, and LVS read it as a separate device. The common line now reaches the outermost source strip on met2.
 
 ## Netlists and benches
 
@@ -69,3 +89,9 @@ These notes come from development runs of the model bench on the merged extracti
 **VBB perturbation moved VBV.** Forcing VBB 5 and 15 mV up also moved VBV by 0.93 of the step through the one divider unit between them, so VBB read 286 MHz/V, almost VBV's 308 MHz/V, and became the largest contributor (-114.5 dBc/Hz at tt). At 1 MHz VBV's 22 pF keeps VBB off the varactor gates, and the .noise of the gate nodes already carries what gets through. VBV is now held while VBB moves, and the VBB term fell to about -152 dBc/Hz.
 
 **Decoupling left open as the model's fault.** The first planted fault for the model left the via from VBV's decoupling bus to the VBV strap out. The extraction then failed LVS, so `make merged` stopped before the model ran, and a development .noise run showed why it was a poor choice anyway: the varactor gates' own 6.6 pF still filters VBV through the 5 kohm resistors, and the gate term rose by only 3.8 dB. The fault is now the tail filter resistors drawn and entered at a hundredth of their length, which lifts the tail current noise at 1 MHz from 1.04e-10 to 3.13e-10 A/sqrt(Hz) at tt.
+
+**Tail sensitivity taken at three points.** The model took each low-frequency source's sensitivity from whole-circuit perturbations at three VTUNE points a code and interpolated between them, but the tail's path through the swing peaks between them, at the depletion knee of the C-V step. At ff_cold, code 0, the transistors move 34.7 MHz/mA at 1.0 V where the model's line gave about 16 to 22, and its worst point read -112.6 dBc/Hz at 0.8 V instead of about -109.5 at 1.0 V. The model now takes every sensitivity at every grid point as df/dC times each block's direct change of capacitance with the source plus its change with swing, with the swing's change taken from the whole-circuit transients. With the old design it gave -109.52 dBc/Hz at 1.0 V at ff_cold, with the tail at -110.26, and its tail sensitivity at the knee was within 4.6% of a 150 uA step of the whole circuit.
+
+**One-sided swing slope.** The first per-point model took each block's change of capacitance with swing from a second drive 10% above the measured swing and read the tail's path 17.6% high at the tt knee. At 5% above it read 6.1% high at tt, and 11.3% at ff_cold once the tail unit was 10/1. The pair's capacitance bends upward with swing, so a one-sided difference overstates the slope. The drives now sit 5% above and 5% below the swing, and the central difference reads 3.6% at ff_cold.
+
+**Segments that had not settled.** Running each operating point's perturbations as 12 ns segments of one transient cut the model bench from about 460 to 190 s of CPU a corner. With 5 kohm gate resistors the gate case at the peak-gain point read up to 270% off its small value against separate 60 ns transients, because the varactor gates follow the swing through their 16 ns bias time constant. With 1.5 kohm the constant is 6 ns at most, and the VBV step, which moves the gates directly, runs as two separate transients.
