@@ -19,7 +19,7 @@ XCN2 GN TANKN sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65
 * The gates' 4kTR led the phase noise at 5 kohm. At 1.5 kohm their term is level with the pair's
 * and the tail's white noise, and lower values only add tank loss (about 8% here), so the total
 * at tt moves by less than 0.3 dB from 1 to 2 kohm. The gate node holds at most 3.7 pF, so its
-* time constant is 5.6 ns against the 12 ns tune steps (18 ns at 5 kohm). The body is near the
+* time constant is 5.6 ns (18 ns at 5 kohm), which lets the tune staircase step every 5 ns. The body is near the
 * kit's 0.5 um minimum, so the contact heads carry about two thirds of the resistance.
 XRP GP VBV VSS sky130_fd_pr__res_high_po w=0.35 l=0.54
 XRN GN VBV VSS sky130_fd_pr__res_high_po w=0.35 l=0.54

@@ -254,8 +254,8 @@ inductor on their schematics, except where the last column names another run or 
      - serious
      - XK, a 60/1 device with its gate on the filter node and its source and drain on
        ISS_EN, returns the charge as its channel vanishes on the same edge.
-     - Row ``tail_kick`` (tail current at 150 ns against its final value, -3 to 3%, both
-       modes): -1.48 to 1.73%, met. Start-up 13.2 ns at worst and the tail filter corner
+     - Rows ``tail_kick`` and ``tail_kick_high`` (tail current at 150 ns against its final
+       value, -3 to 3%, low- and high-current mode): -1.48 to 1.73%, met. Start-up 13.2 ns at worst and the tail filter corner
        22.0 to 42.6 kHz (vco_tail schematic), met.
    * - Q3
      - The named levers could not bring CI to 60 CPU minutes, because the model's time was
@@ -284,5 +284,5 @@ toggling, the TAIL headroom at 1.62 V, the supply current, standby leakage, the 
 varactor oxide, the MIM area and the simulation count, and found them sound. Of these, the
 low-pass corner (22 to 43 kHz, tail bench), the supply current (5.86 mA at tt) and the
 standby current are measured by benches in CI. The enable kick, first measured below 2% of the
-tail current on a development bench of vco_tail alone, is now held by the row ``tail_kick``
-(Q2).
+tail current on a development bench of vco_tail alone, is now held by the rows ``tail_kick`` and
+``tail_kick_high`` (Q2).

@@ -106,7 +106,7 @@ The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high an
 
 The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row of the specification, the phase-noise stretch row included, is met.
 
-The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick row gives the low-current and the high-current mode at each corner.
+The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick line gives the low-current mode (row tail_kick) and the high-current mode (row tail_kick_high) at each corner. In the run above both modes were one row, and they became two rows afterwards, so that the low-current row reads the start-up row's own run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The project adds rows of its own for the design review's tests and for its desig
 | buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 422 |  | 445 |  |  |
 | tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.023 | 1.999 | 2.006 | 2.046 | 2.042 | 2.008 | 2.007 |
 | tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.014 | 2.997 | 2.978 | 3.045 | 3.042 | 2.990 | 2.986 |
-| tail_kick (%), extracted core | -3 to 3, both modes, at 150 ns against the final tail current | -0.86, 1.73 | -0.32, 1.38 | -0.24, 1.11 | -1.48, 1.47 | -0.34, 1.11 | -0.59, 1.51 | -0.61, 1.15 |
+| tail_kick and tail_kick_high (%), extracted core | -3 to 3, low- and high-current mode, at 150 ns against the final tail current | -0.86, 1.73 | -0.32, 1.38 | -0.24, 1.11 | -1.48, 1.47 | -0.34, 1.11 | -0.59, 1.51 | -0.61, 1.15 |
 | switch_oxide (V), extracted core | at most 1.98 | 1.667 | 1.513 | 1.516 | 1.815 | 1.816 | 1.544 | 1.521 |
 | pair_oxide (V), extracted core | at most 1.98 | 1.053 | 1.072 | 1.046 | 1.056 | 1.064 | 1.091 | 1.002 |
 | powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 138 | 163 | 176 | 107 | 115 | 100 | 188 |
@@ -177,7 +177,7 @@ The tail's own current noise, as frequency modulation through the swing, leads a
 | bench | what it does | figures |
 |---|---|---|
 | tune | whole circuit, four codes, VTUNE from 0.2 to 1.6 V in 0.05 V steps of 5 ns after 25 ns at 0.2 V (two points, 30 ns apart, for the mismatch run) | covered_pct, f_low_ghz, f_high_ghz, overlap_min_pct, kvco_max_mhz_per_v, swing at codes 0 and 3, idd_ma |
-| startup | code 3 at VTUNE 0.2 V, low-current mode (high-current mode too for tail_kick); ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run of 100 ns starts enabled and gives the final swing, frequency and tail current | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns, itail_kick_pct |
+| startup | code 3 at VTUNE 0.2 V, low-current mode (high-current mode too for tail_kick_high); ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run of 100 ns starts enabled and gives the final swing, frequency and tail current | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns, itail_kick_pct |
 | buffer | low-current mode, code 3 at VTUNE 0.2 V and code 0 at VTUNE 1.6 V | swing_mv and the tank swing |
 | current | high-current and low-current mode, average over 20 ns of oscillation | idd_high_ma, tail currents |
 | standby | ISS_EN low with IREF running, from a 200 ns transient | idd_off_ua |
@@ -215,7 +215,7 @@ The table gives each bench's share. Runs and time points are counted from the ng
 |---|---|---|---|---|
 | tune, 0.05 V steps, both modes and typical_coverage | 15 | 132,080 | 55 | 825 |
 | tune, mismatch run, two VTUNE points | 10 | 44,080 | about 18 | 180 |
-| startup (startup row, and tail_kick in both modes) | 21 | 26,048 | 11 | 231 |
+| startup (startup and tail_kick rows, and tail_kick_high) | 21 in that run, 14 now | 26,048 | 11 | 231 (154 now) |
 | oxide | 7 | 60,048 | 29 | 204 |
 | powerup | 7 | 26,579 | 12 | 84 |
 | buffer, current, standby, tail, cv | 29 | 2,008 to 12,040 | 1 to 11 | 166 |
