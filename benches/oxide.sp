@@ -1,7 +1,8 @@
 * cievco24 oxide: largest voltage across varactor, bank-switch and pair oxides, high-current mode
 .include benches/cells.sp
 
-* highest band, where the swing is largest; VTUNE at 0 first, then at VDD
+* Code 0 first, where the swing is largest and every switch is off, then code 3, where every
+* switch is on with its gate at VDD; VTUNE at 0 and then at VDD for each
 .param iss1_en=1 band0=0 band1=0
 .include benches/drivers.sp
 .include benches/macro.sp
@@ -20,8 +21,15 @@ save vtune v(tankp) v(tankn) v(xcore.tail) v(xcore.xvar.gp) v(xcore.xvar.gn)
 set vox_max = 0
 set vsw_max = 0
 set vpair_max = 0
+let h = vdd
+let codes = vector(2) * 3
 let runs = 0
-while runs < 2
+while runs < 4
+  let level = h * (codes[floor(runs/2)] gt 0)
+  alter vb0 dc = $&level
+  alter vb1 dc = $&level
+  let vt = (runs % 2) * h
+  alter vvt dc = $&vt
   tran 10p 300n 0 10p
 
   * varactor: gate to channel (VTUNE) and gate to body (VSS)
@@ -35,8 +43,9 @@ while runs < 2
   let vox = vecmax(var)
 
   * bank switches: gate to source and drain
-  * Units 1 and 2 are drawn exactly as unit 0 and are off here too, and the extraction cannot
-  * tell their plates apart, so unit 0's plates stand for all three against both gates.
+  * Units 1 and 2 are drawn exactly as unit 0 and switch with it at both codes, and the
+  * extraction cannot tell their plates apart, so unit 0's plates stand for all three
+  * against both gates.
   let g0 = v(xcore.xbank.g0)
   let g1 = v(xcore.xbank.g1)
   let sw = vector(4)
@@ -53,8 +62,8 @@ while runs < 2
   let pair[2] = vecmax(abs(v(tankp) - v(tankn)))
   let vpair = vecmax(pair)
 
-  let vt = vtune[length(vtune) - 1]
-  echo "vtune $&vt: varactor $&vox V, bank switch $&vsw V, pair $&vpair V"
+  let code = codes[floor(runs/2)]
+  echo "code $&code, vtune $&vt: varactor $&vox V, bank switch $&vsw V, pair $&vpair V"
   if vox > $vox_max
     set vox_max = "$&vox"
   end
@@ -65,7 +74,6 @@ while runs < 2
     set vpair_max = "$&vpair"
   end
   destroy all
-  alter vvt dc = $&vdd
   let runs = runs + 1
 end
 

@@ -38,7 +38,7 @@ IKICK tankn tankp PWL(0 0 {enable + 10p} 0 {enable + 20p} 200u {enable + 40p} 20
 
 .control
 set num_threads=1
-save vtune tankp tankn vbb xcore.vbv xcore.xtail.gate
+save vtune tankp tankn vbb xcore.vbv xcore.vboff xcore.vbon xcore.xtail.gate
 + xcore.xvar.gp xcore.xvar.gn
 + xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.u0p xcore.xbank.u0n
 
@@ -46,11 +46,15 @@ save vtune tankp tankn vbb xcore.vbv xcore.xtail.gate
 op
 let vbv_end = v(xcore.vbv)
 let vbb_end = v(vbb)
+let vboff_end = v(xcore.vboff)
+let vbon_end = v(xcore.vbon)
 let gate_end = v(xcore.xtail.gate)
 set vbv_end = "$&vbv_end"
 set vbb_end = "$&vbb_end"
+set vboff_end = "$&vboff_end"
+set vbon_end = "$&vbon_end"
 set gate_end = "$&gate_end"
-echo "settled: VBV $vbv_end V, VBB $vbb_end V, tail gate $gate_end V"
+echo "settled: VBV $vbv_end V, VBB $vbb_end V, VBOFF $vboff_end V, VBON $vbon_end V, tail gate $gate_end V"
 destroy all
 
 * Steps of up to 10 ns while the oscillator is off. After ISS_EN rises the
@@ -60,13 +64,17 @@ tran 1n $&tstop 0 10n
 * settling to 1% of the settled value, from the start of the ramp
 let error_vbv = abs(v(xcore.vbv) - $vbv_end)
 let error_vbb = abs(v(vbb) - $vbb_end)
+let error_vboff = abs(v(xcore.vboff) - $vboff_end)
+let error_vbon = abs(v(xcore.vbon) - $vbon_end)
 let error_gate = abs(v(xcore.xtail.gate) - $gate_end)
 let band_vbv = 0.01*$vbv_end
 let band_vbb = 0.01*$vbb_end
+let band_vboff = 0.01*$vboff_end
+let band_vbon = 0.01*$vbon_end
 let band_gate = 0.01*$gate_end
 let settle_max_us = 0
 let settled = 1
-foreach node vbv vbb gate
+foreach node vbv vbb vboff vbon gate
   let error = error_{$node}
   let band = band_{$node}
   let settle = -1

@@ -1,5 +1,5 @@
 * vco_bank: fixed tank MIM and 2-bit switched MIM bank
-.subckt vco_bank TANKP TANKN BAND0 BAND1 VBB VDD VSS
+.subckt vco_bank TANKP TANKN BAND0 BAND1 VBOFF VBON VDD VSS
 
 * fixed capacitance, two halves turned opposite ways so each tank node sees one bottom plate
 * 12.3 um squares, 0.63 pF in all: the drawn core adds about 0.2 pF across the tank, so the
@@ -8,21 +8,21 @@
 XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
-* bit 0 control: g0 follows BAND0, b0 sits at VBB while the bit is off and at VSS while it is on
+* bit 0 control: g0 follows BAND0, b0 sits at VBOFF while the bit is off and at VBON while it is on
 XI0N1 nb0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P1 nb0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI0N2 g0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P2 g0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI0N3 b0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI0P3 b0 g0 VBB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0N3 b0 g0 VBON VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0P3 b0 g0 VBOFF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1 control, same as bit 0, driving two units
 XI1N1 nb1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P1 nb1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1N2 g1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P2 g1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI1N3 b1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI1P3 b1 g1 VBB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N3 b1 g1 VBON VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P3 b1 g1 VBOFF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0 unit: 0.28 pF per side in series, about 0.125 pF differential when on
 * 11.6 um rather than 10.85 um, so the lowest band reaches 2.33 GHz with slow transistors and low passives

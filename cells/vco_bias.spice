@@ -1,5 +1,5 @@
-* vco_bias: always-on varactor and bank bias
-.subckt vco_bias VBV VBB VDD VSS
+* vco_bias: always-on varactor, buffer and bank bias
+.subckt vco_bias VBV VBB VBOFF VBON VDD VSS
 
 * divider of 50 identical units of 88 kohm (w 0.35, l 87.4): 4.4 Mohm, 0.45 uA at 1.98 V and tt
 * VBV = 37/50 VDD rather than 0.8 VDD, because at VTUNE = VDD the depleted varactor
@@ -85,4 +85,81 @@ XC12 VBV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC13 VBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC14 VBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC15 VBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* bank plate bias, a string of its own with its own reservoirs, so that the charge that the
+* bank's switch nodes take on a code change never reaches VBV or the buffer's VBB
+* VBOFF = 36/50 VDD for an off switch, VBON = 2/50 VDD for an on switch: an on switch's gate
+* sits at VDD, and the tank's common-mode ripple pulls plates at VSS about 20 mV below it
+* VDD to VBOFF, 14 units
+XRB1 VDD m1 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB2 m1 m2 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB3 m2 m3 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB4 m3 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB5 m4 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB6 m5 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB7 m6 m7 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB8 m7 m8 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB9 m8 m9 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB10 m9 m10 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB11 m10 m11 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB12 m11 m12 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB13 m12 m13 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB14 m13 VBOFF VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+* VBOFF to VBON, 34 units
+XRB15 VBOFF m15 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB16 m15 m16 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB17 m16 m17 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB18 m17 m18 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB19 m18 m19 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB20 m19 m20 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB21 m20 m21 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB22 m21 m22 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB23 m22 m23 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB24 m23 m24 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB25 m24 m25 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB26 m25 m26 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB27 m26 m27 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB28 m27 m28 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB29 m28 m29 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB30 m29 m30 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB31 m30 m31 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB32 m31 m32 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB33 m32 m33 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB34 m33 m34 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB35 m34 m35 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB36 m35 m36 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB37 m36 m37 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB38 m37 m38 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB39 m38 m39 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB40 m39 m40 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB41 m40 m41 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB42 m41 m42 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB43 m42 m43 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB44 m43 m44 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB45 m44 m45 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB46 m45 m46 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB47 m46 m47 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB48 m47 VBON VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+* VBON to VSS, 2 units
+XRB49 VBON m49 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRB50 m49 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+
+* VBOFF reservoir, 9 units: 16.5 pF. A bit turning off takes about 0.45 pC for each of its
+* switch nodes from here, so bit 1's four nodes dip it about 0.1 V; at 5.5 pF the dip held
+* the frequency 1.8 MHz low 100 ns after a step from code 1 to code 0 (ff_cold)
+XCB1 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB3 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB4 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB5 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB6 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB7 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB8 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB9 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* VBON reservoir, 3 units: 5.5 pF, behind only 2 units of the string, so it recovers in
+* about 1 us from the charge that bits turning on bring
+XCB10 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB11 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB12 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends vco_bias

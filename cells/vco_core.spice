@@ -3,7 +3,7 @@
 
 XPAIR TANKP TANKN TAIL VSS vco_pair
 XVAR TANKP TANKN VTUNE VBV VSS vco_varactor
-XBANK TANKP TANKN BAND0 BAND1 VBB VDD VSS vco_bank
+XBANK TANKP TANKN BAND0 BAND1 VBOFF VBON VDD VSS vco_bank
 XTAIL IREF ISS_EN ISS_1_EN TAIL VDD VSS vco_tail
-XBIAS VBV VBB VDD VSS vco_bias
+XBIAS VBV VBB VBOFF VBON VDD VSS vco_bias
 .ends vco_core

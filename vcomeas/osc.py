@@ -77,3 +77,14 @@ def kick(time, value, start, stop, low, high):
         raise MeasureError(f"start imbalance {got * 1e3:.3f} mV is outside "
                            f"{low * 1e3:.2f} to {high * 1e3:.2f} mV")
     return got
+
+
+def value_at(time, value, moment):
+    """Linear interpolation of value at moment, which must lie inside the samples."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s is outside the samples")
+    index = bisect_left(time, moment)
+    if time[index] == moment:
+        return value[index]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return value[index - 1] + share * (value[index] - value[index - 1])
