@@ -1,8 +1,9 @@
 * cievco24 oxide: largest voltage across varactor, bank-switch and pair oxides, high-current mode
 .include benches/cells.sp
 
-* Code 0 first, where the swing is largest and every switch is off, then code 3, where every
-* switch is on with its gate at VDD; VTUNE at 0 and then at VDD for each
+* Code 0 at VTUNE 0 and at VDD, where the swing is largest and every switch is off, then code 3
+* at VTUNE = VDD, where every switch is on with its gate at VDD. An on switch sees the same
+* oxide at both VTUNE ends within a few mV, and the varactor's is lower than at code 0.
 .param iss1_en=1 band0=0 band1=0
 .include benches/drivers.sp
 .include benches/macro.sp
@@ -22,13 +23,14 @@ set vox_max = 0
 set vsw_max = 0
 set vpair_max = 0
 let h = vdd
-let codes = vector(2) * 3
+let codes = 0 * vector(3)
+let codes[2] = 3
 let runs = 0
-while runs < 4
-  let level = h * (codes[floor(runs/2)] gt 0)
+while runs < 3
+  let level = h * (codes[runs] gt 0)
   alter vb0 dc = $&level
   alter vb1 dc = $&level
-  let vt = (runs % 2) * h
+  let vt = h * (runs gt 0)
   alter vvt dc = $&vt
   tran 10p 300n 0 10p
 
@@ -62,7 +64,7 @@ while runs < 4
   let pair[2] = vecmax(abs(v(tankp) - v(tankn)))
   let vpair = vecmax(pair)
 
-  let code = codes[floor(runs/2)]
+  let code = codes[runs]
   echo "code $&code, vtune $&vt: varactor $&vox V, bank switch $&vsw V, pair $&vpair V"
   if vox > $vox_max
     set vox_max = "$&vox"

@@ -107,10 +107,13 @@ def test_fm_tone_gives_the_sideband_of_its_modulation_index():
         (sideband / centre) ** 2, rel=1e-3)
 
 
-def test_dbc_refuses_nothing():
+def test_dbc_refuses_a_negative_ratio():
     assert noise.dbc(1e-11) == pytest.approx(-110.0)
+    assert noise.dbc(0.0) == -math.inf
     with pytest.raises(ValueError):
-        noise.dbc(0.0)
+        noise.dbc(-1e-13)
+    with pytest.raises(ValueError):
+        noise.dbc(math.nan)
 
 
 # Fourier
@@ -183,7 +186,8 @@ def test_core_splits_into_its_blocks():
     names = {block: sorted(element.name for element in elements)
              for block, elements in core.blocks.items()}
     assert names["varactor"] == ["C3", "C4", "XMVN", "XMVP", "XRN", "XRP", "XVCN", "XVCP"]
-    assert names["bank"] == ["C5", "XCF", "XSW", "XUN", "XUP"]
+    assert names["bank"] == ["C5", "C9", "XBOFF", "XBON", "XCF", "XRB1", "XRB2", "XSW", "XUN",
+                             "XUP"]
     assert names["pair"] == ["C6", "XMN", "XMP", "XTAIL"]
     assert "XDIV" in names["bias"]
     # 10 fF across, 20 fF on TANKP and 12 fF on TANKN to static nets
@@ -197,6 +201,19 @@ def test_block_subcircuit_ties_foreign_nets_to_ground():
     assert text.startswith(".subckt mdl_varactor TANKP TANKN VTUNE vbv VSS")
     # the capacitor from a varactor gate to a bank node lands on VSS
     assert "C4 xvar_gn VSS 1f" in text
+
+
+def test_bank_bias_string_stays_in_the_bias_block():
+    core = netlist.read_core(core_text())
+    bias = {element.name for element in core.blocks["bias"]}
+    assert {"XSTR1", "XSTR2", "XSTR3", "XSTR4", "XSTR5", "XCBOFF", "XCBON"} <= bias
+    assert core.net_block["xbias_s1"] == "bias" and core.net_block["net_10"] == "bias"
+    text = core.subckt("bank", "mdl_bank")
+    assert text.startswith(".subckt mdl_bank TANKP TANKN BAND0 BAND1 VBOFF VBON VDD VSS\n")
+    assert "XBOFF xbank_b0 xbank_g0 VBOFF VDD" in text
+    assert "XBON xbank_b0 xbank_g0 VBON VSS" in text
+    assert "C9 VBOFF xbank_b0 1f" in text
+    assert "XSTR" not in text and "XCBO" not in text
 
 
 def test_moving_the_pair_gate_touches_one_device():
@@ -220,6 +237,8 @@ def test_top_gives_inductor_route_and_leads():
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMN")),
     lambda text: text.replace("vco_core", "vco_other"),
     lambda text: text.replace("XSW net_1 xbank_g0 net_2", "XSW net_1 xbank_g0 xvar_gn"),
+    lambda text: text.replace("XBOFF xbank_b0 xbank_g0 vboff", "XBOFF xbank_b0 xbank_g0 xbias_s1"),
+    lambda text: text.replace("vbon", "net_11"),
 ])
 def test_garbled_core_fails(change):
     with pytest.raises(netlist.NetlistError):
@@ -239,10 +258,11 @@ VARACTOR_PER_VOLT = 30e-15
 PAIR_PER_VOLT = 50e-15
 PAIR_PER_AMPERE = 2e-12
 PAIR_PER_GATE_VOLT = 1e-13
-BANK_PER_VBB_VOLT = 4e-15
+BANK_PER_VBOFF_VOLT = 4e-15
+BUFFER_PER_VBB_VOLT = 1e-15
 SWING_PER_AMPERE = 200.0
 SWING_PER_GATE_VOLT = -0.05
-STEPS = {"tail_step": 150e-6, "gate_step": 15e-3, "vbb_step": 15e-3}
+STEPS = {"tail_step": 150e-6, "gate_step": 15e-3, "vbb_step": 15e-3, "vboff_step": 15e-3}
 
 
 def synthetic_inputs():
@@ -250,7 +270,8 @@ def synthetic_inputs():
     grid = [0.2, 0.7, 0.9, 1.6]
     frequency = np.logspace(3, 10, 71).tolist()
     noise_record = {"vtune": 0.7, "frequency": frequency}
-    for name, level in (("pair", 1e-11), ("tail", 2e-11), ("gates", 1e-9), ("vbb", 1e-9)):
+    for name, level in (("pair", 1e-11), ("tail", 2e-11), ("gates", 1e-9), ("vbb", 1e-9),
+                        ("vboff", 2e-9)):
         noise_record[name] = [level] * len(frequency)
     modes = {}
     for mode in model.MODES:
@@ -269,8 +290,8 @@ def synthetic_inputs():
                     "bank_low": [bank, 1e-4], "buffer_low": [50e-15, 1e-4],
                     "pair_tail": [100e-15 + PAIR_PER_AMPERE * STEPS["tail_step"], -3e-3],
                     "pair_gate": [100e-15 + PAIR_PER_GATE_VOLT * STEPS["gate_step"], -3e-3],
-                    "bank_vbb": [bank + BANK_PER_VBB_VOLT * STEPS["vbb_step"], 1e-4],
-                    "buffer_vbb": [50e-15, 1e-4]})
+                    "bank_vboff": [bank + BANK_PER_VBOFF_VOLT * STEPS["vboff_step"], 1e-4],
+                    "buffer_vbb": [50e-15 + BUFFER_PER_VBB_VOLT * STEPS["vbb_step"], 1e-4]})
             varactor = [{"vtune": vtune, "c": 900e-15 - 200e-15 * vtune, "g": 2e-4,
                          "c_shift": 900e-15 - 200e-15 * (vtune - 0.01),
                          "c_high": 900e-15 - 200e-15 * vtune + VARACTOR_PER_VOLT * 0.08,
@@ -351,15 +372,32 @@ def test_tail_sensitivity_is_the_direct_change_plus_the_swing_path(code, vtune):
     assert row["sensitivity"]["tail"] < 0
 
 
-def test_gate_and_vbb_sensitivities_follow_their_paths():
+def test_gate_and_bias_sensitivities_follow_their_paths():
     inputs = set_frequencies_to_the_model(synthetic_inputs())
     results = model.build(copy.deepcopy(inputs))
     row = row_at(results, "2", 0.7)
     gate = PAIR_PER_GATE_VOLT + (VARACTOR_PER_VOLT + PAIR_PER_VOLT) * SWING_PER_GATE_VOLT
     assert row["sensitivity"]["gate"] == pytest.approx(lossless_slope("2", 0.7) * gate, rel=1e-6)
-    # VBB adds no loss here, so only the bank's own change counts
+    # VBB and VBOFF add no loss here, so only the buffer's and the bank's own changes count
     assert row["sensitivity"]["vbb"] == pytest.approx(
-        lossless_slope("2", 0.7) * BANK_PER_VBB_VOLT, rel=1e-6)
+        lossless_slope("2", 0.7) * BUFFER_PER_VBB_VOLT, rel=1e-6)
+    assert row["sensitivity"]["vboff"] == pytest.approx(
+        lossless_slope("2", 0.7) * BANK_PER_VBOFF_VOLT, rel=1e-6)
+
+
+def test_vboff_swing_path_follows_the_loss_it_adds_to_the_bank():
+    inputs = set_frequencies_to_the_model(synthetic_inputs())
+    loss_per_volt = 2e-3
+    for point in inputs["modes"]["1"]["codes"]["1"]["points"]:
+        point["bank_vboff"][1] += loss_per_volt * STEPS["vboff_step"]
+    row = row_at(model.build(inputs), "1", 0.9)
+    # the swing goes as 1/G, with 0.2 mS from the varactor and 0.1 mS each from bank and buffer
+    swing = -0.8 * loss_per_volt / 4e-4
+    slope = lossless_slope("1", 0.9)
+    assert row["sensitivity"]["vboff"] == pytest.approx(
+        slope * (BANK_PER_VBOFF_VOLT + (VARACTOR_PER_VOLT + PAIR_PER_VOLT) * swing), rel=1e-6)
+    assert row["paths"]["vboff"]["direct"] == pytest.approx(slope * BANK_PER_VBOFF_VOLT, rel=1e-6)
+    assert row["sensitivity"]["vbb"] == pytest.approx(slope * BUFFER_PER_VBB_VOLT, rel=1e-6)
 
 
 def test_swing_path_follows_the_amplitude_change_between_points():
@@ -405,12 +443,18 @@ def test_fm_sources_add_to_the_thermal_line():
     row = row_at(results, str(results["worst"]["code"]), results["worst"]["vtune"])
     tail = row["sensitivity"]["tail"]
     assert parts["tail_fm"] == pytest.approx(10 * math.log10((tail * 2e-11) ** 2 / 2e12), abs=1e-6)
+    vboff = row["sensitivity"]["vboff"]
+    assert parts["vboff_fm"] == pytest.approx(10 * math.log10((vboff * 2e-9) ** 2 / 2e12),
+                                              abs=1e-6)
 
 
 @pytest.mark.parametrize("damage", [
     lambda inputs: inputs.pop("noise"),
     lambda inputs: inputs["noise"].__setitem__("tail", [float("nan")] * 71),
     lambda inputs: inputs["noise"].__setitem__("pair", [1e-11] * 70),
+    lambda inputs: inputs["noise"].pop("vboff"),
+    lambda inputs: inputs.pop("vboff_step"),
+    lambda inputs: inputs["modes"]["1"]["codes"]["1"]["points"][1].pop("bank_vboff"),
     lambda inputs: inputs.__setitem__("inductance", -3e-9),
     lambda inputs: inputs["modes"]["1"]["codes"].pop("3"),
     lambda inputs: inputs["modes"]["1"]["codes"]["0"]["varactor"].pop(1),

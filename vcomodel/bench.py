@@ -26,6 +26,7 @@ AMPLITUDE_RATIO = 1.05
 TAIL = (60e-6, 150e-6)
 GATE = 15e-3
 VBB = 15e-3
+VBOFF = 15e-3
 FORCED = 15e-3
 SUPPLY = 30e-3
 
@@ -138,7 +139,8 @@ class Bench:
             self.run(name, decks.operating_point(self.header, self.circuit, self.root, mode,
                                                  self.vdd, SUPPLY))
             values = spice.echoed(self.folder, name)
-            for key in ("vbv", "vbb", "iref", "tank", "tail", "vbv_raised", "vbb_raised"):
+            for key in ("vbv", "vbb", "vboff", "vbon", "iref", "tank", "tail", "vbv_raised",
+                        "vbb_raised", "vboff_raised", "vbon_raised"):
                 if key not in values:
                     raise BenchError(f"{name}: no {key} in the log")
             ops[mode] = values
@@ -253,7 +255,7 @@ class Bench:
                                       "small": [small_c, small_g], "lf_g": values["pair_lf_g"],
                                       "tail_current": float(np.mean(currents))}
 
-        def vbb_runs(prefix, block, selected):
+        def bias_runs(prefix, block, selected, bias, step):
             runs = []
             for index, key in enumerate(selected):
                 amplitude, frequency = points[key]["amplitude"], points[key]["frequency"]
@@ -263,8 +265,8 @@ class Bench:
                                  AMPLITUDE_RATIO * amplitude, frequency, 0.0))
                     runs.append((f"{prefix}_{index}_low", block + "_low", key,
                                  (2 - AMPLITUDE_RATIO) * amplitude, frequency, 0.0))
-                    runs.append((f"{prefix}_{index}_vbb", block + "_vbb", key, amplitude,
-                                 frequency, VBB))
+                    runs.append((f"{prefix}_{index}_{bias}", f"{block}_{bias}", key, amplitude,
+                                 frequency, step))
             return runs
 
         def collect(folder, runs):
@@ -274,7 +276,7 @@ class Bench:
 
         for code in range(4):
             selected = [key for mode in (0, 1) for key in keys[mode] if key[1] == code]
-            runs = vbb_runs("bank", "bank", selected)
+            runs = bias_runs("bank", "bank", selected, "vboff", VBOFF)
             name = f"bank_c{code}"
             folder = os.path.join(self.folder, name)
             os.makedirs(folder, exist_ok=True)
@@ -284,7 +286,7 @@ class Bench:
                       [run[0] + ".dat" for run in runs])
             collect(folder, runs)
 
-        runs = vbb_runs("buffer", "buffer", keys[0] + keys[1])
+        runs = bias_runs("buffer", "buffer", keys[0] + keys[1], "vbb", VBB)
         load = DIVIDER_LOAD + self.top_output_load()
         name = "buffer"
         folder = os.path.join(self.folder, name)
@@ -343,7 +345,7 @@ class Bench:
     def noise(self, ops, peak):
         name = "noise"
         text = decks.noise(self.header, self.netlist, self.root, 1, peak, ops[1], self.gates)
-        outputs = ["pair", "tail", "gates", "vbb"]
+        outputs = ["pair", "tail", "gates", "vbb", "vboff"]
         found = self.run(name, text, [f"noise_{output}.dat" for output in outputs]
                          + ["supply_vbv.dat"])
         record = {"vtune": peak}
@@ -404,8 +406,9 @@ class Bench:
             "tail_step": TAIL[1],
             "gate_step": GATE,
             "vbb_step": VBB,
-            "supply_to_bias": {"vbv": (op["vbv_raised"] - op["vbv"]) / SUPPLY,
-                               "vbb": (op["vbb_raised"] - op["vbb"]) / SUPPLY},
+            "vboff_step": VBOFF,
+            "supply_to_bias": {bias: (op[f"{bias}_raised"] - op[bias]) / SUPPLY
+                               for bias in ("vbv", "vbb", "vboff", "vbon")},
             "peak_vtune": peak,
             "grid": grid,
             "cv": cv,
@@ -448,7 +451,10 @@ def figures(inputs, results):
     lines.append(f"pn_worst_code = {worst['code']}")
     lines.append(f"pn_worst_vtune_v = {worst['vtune']:.3f}")
     for name, value in worst["parts"].items():
-        lines.append(f"pn_{name}_dbc = {value:.2f}")
+        if math.isfinite(value):
+            lines.append(f"pn_{name}_dbc = {value:.2f}")
+        else:
+            lines.append(f"# pn_{name}_dbc: no contribution at the worst point")
 
     # the physical path against the whole circuit at the perturbed points
     for kind in ("tail", "gate"):

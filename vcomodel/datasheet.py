@@ -295,8 +295,9 @@ def write(run, folder, out):
                      f"{vbv * at_offset / 1e6:.1f} | {direct / 1e6:.0f} |")
     lines += ["", "Pushing is taken at tt at the peak-gain VTUNE in high-current mode. The direct "
               "paths come from a whole-circuit transient on the extracted core with VDD stepped "
-              "up by 30 mV, over which VBV, VBB and the tail gate hold on their decoupling. VBV's "
-              "sensitivity is the model's, from the varactor driven with its gates 10 mV higher, "
+              "up by 30 mV, over which VBV, VBB, VBOFF, VBON and the tail gate hold on their "
+              "decoupling. VBV's sensitivity is the model's, from the varactor driven with its "
+              "gates 10 mV higher, "
               f"and VBV follows VDD by {low:.2f} at low frequency and by {at_offset:.3f} at 1 MHz "
               "behind its 22 pF decoupling (.ac of the held core). Nearly all of the DC pushing "
               "arrives through VBV, and a supply ripple at 1 MHz reaches the frequency mainly "
@@ -373,10 +374,12 @@ NOISE_BASIS = [
     "carrier at the zero crossings, 2 gamma I / (pi V0 G), and the tail's near twice the "
     "carrier, 16 / (9 pi^2) S / (4 kT G). Every low-frequency source enters as frequency "
     "modulation, L = s^2 S / (2 fm^2), where s is the frequency's sensitivity at each grid point. "
-    "For the tail current, a gate offset on one pair device and VBB, s is the tank's df/dC times "
-    "the blocks' own capacitance change with the source plus their change with the swing times "
-    "the swing's change with the source, which whole-circuit transients give at three VTUNE "
-    "points. For the varactor gates it comes from the varactor driven with its gates shifted. "
+    "For the tail current, a gate offset on one pair device, the buffer's bias VBB and the "
+    "bank's switch bias VBOFF, s is the tank's df/dC times the blocks' own capacitance change "
+    "with the source plus their change with the swing times the swing's change with the source. "
+    "Whole-circuit transients give the swing's change with the tail and the gate at three VTUNE "
+    "points, and the loss that VBB adds to the buffer and VBOFF to the bank gives it for those "
+    "two. For the varactor gates it comes from the varactor driven with its gates shifted. "
     "The tank's swing and frequency come from the whole circuit's transients. The supply is "
     "taken as quiet; the pushing table gives what its noise would add.", "",
 ]

@@ -51,18 +51,22 @@ VMDLVDD vdd_dut vdd {sources.get('vmdlvdd', 'dc 0')}
 
 
 def operating_point(header, netlist, root, mode, vdd, supply_step):
-    """The operating point, and VBV and VBB again with the supply raised by supply_step."""
+    """The operating point, and the bias nets again with the supply raised by supply_step."""
     return (preamble("cievco24 model: operating point", header, netlist, root)
             + circuit(root, mode, 0, 0.9, {})
             + f""".control
 {SETUP}op
 let vbv = v(xdut.xcore.vbv)
 let vbb = v(xdut.vbb)
+let vboff = v(xdut.xcore.vboff)
+let vbon = v(xdut.xcore.vbon)
 let iref = v(iref)
 let tank = v(xdut.tankp)
 let tail = v(xdut.xcore.tail)
 echo "vbv = $&vbv"
 echo "vbb = $&vbb"
+echo "vboff = $&vboff"
+echo "vbon = $&vbon"
 echo "iref = $&iref"
 echo "tank = $&tank"
 echo "tail = $&tail"
@@ -70,8 +74,12 @@ alter vmdlvdd dc = {supply_step:.6f}
 op
 let vbv_raised = v(xdut.xcore.vbv)
 let vbb_raised = v(xdut.vbb)
+let vboff_raised = v(xdut.xcore.vboff)
+let vbon_raised = v(xdut.xcore.vbon)
 echo "vbv_raised = $&vbv_raised"
 echo "vbb_raised = $&vbb_raised"
+echo "vboff_raised = $&vboff_raised"
+echo "vbon_raised = $&vbon_raised"
 .endc
 .end
 """)
@@ -200,26 +208,29 @@ save v(tankp) v(tankn) i(vtp) i(vtn)
 """ + "\n".join(lines) + "\n.endc\n.end\n")
 
 
-def vbb_drives(op, drives):
-    """Drive lines with VBB set for each, (label, amplitude, frequency, VBB offset)."""
+def bias_drives(op, bias, drives):
+    """Drive lines with the bias net's source set for each, (label, amplitude, frequency,
+    offset from the operating point)."""
     return [drive_lines(amplitude, frequency, op["tank"], label,
-                        f"alter vbb dc = {op['vbb'] + shift:.6f}\n")
+                        f"alter {bias} dc = {op[bias] + shift:.6f}\n")
             for label, amplitude, frequency, shift in drives]
 
 
 def bank_block(header, blocks, code, op, drives):
+    """The bank with its plate biases from ideal sources; the drives move VBOFF."""
     return (preamble("cievco24 model: bank driven by a tank sinusoid", header, blocks, "",
                      top=False)
             + f"""VDD vdd 0 {{vdd}}
-VBB vbb 0 {op['vbb']:.6f}
+VBOFF vboff 0 {op['vboff']:.6f}
+VBON vbon 0 {op['vbon']:.6f}
 VB0 band0_drv 0 {{vdd*{code % 2}}}
 RB0 band0_drv band0 1k
 VB1 band1_drv 0 {{vdd*{code // 2}}}
 RB1 band1_drv band1 1k
-{tank_sources(op['tank'])}XBANK tankp tankn band0 band1 vbb vdd 0 mdl_bank
+{tank_sources(op['tank'])}XBANK tankp tankn band0 band1 vboff vbon vdd 0 mdl_bank
 .control
 {SETUP}save v(tankp) v(tankn) i(vtp) i(vtn)
-""" + "\n".join(vbb_drives(op, drives)) + "\n.endc\n.end\n")
+""" + "\n".join(bias_drives(op, "vboff", drives)) + "\n.endc\n.end\n")
 
 
 def buffer_block(header, netlist, op, drives, load):
@@ -235,7 +246,7 @@ CLN outn 0 {load:.6e}
 {tank_sources(op['tank'])}XBUF tankp tankn iref vbb en outp outn vdd 0 vco_buffer
 .control
 {SETUP}save v(tankp) v(tankn) i(vtp) i(vtn)
-""" + "\n".join(vbb_drives(op, drives)) + "\n.endc\n.end\n")
+""" + "\n".join(bias_drives(op, "vbb", drives)) + "\n.endc\n.end\n")
 
 
 def varactor_cv(header, blocks, op, grid, frequency):
@@ -282,7 +293,7 @@ def noise(header, netlist, root, mode, vtune, op, gates):
     """
     gate_p, gate_n = (f"xcore.{gate}" for gate in gates)
     outputs = [("pair", "v(mdl_id)"), ("tail", "v(mdl_ic)"), ("gates", "v(mdl_gates)"),
-               ("vbb", "v(vbb)")]
+               ("vbb", "v(vbb)"), ("vboff", "v(xcore.vboff)")]
     sweeps = []
     for name, output in outputs:
         sweeps.append(f"""noise {output} vmdlinput dec 10 {NOISE_START:g} {NOISE_STOP:g}

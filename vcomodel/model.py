@@ -11,14 +11,18 @@ SPECTRUM = np.logspace(4, 7, 31)
 MODES = ("0", "1")
 CODES = ("0", "1", "2", "3")
 BLOCKS = ("pair", "bank", "buffer")
-SOURCES = ("tail", "gate", "vbb")
+SOURCES = ("tail", "gate", "vbb", "vboff")
 
 # blocks on which a source acts at a fixed swing: (block, its perturbed drive, the step's key)
 DIRECT = {
     "tail": [("pair", "pair_tail", "tail_step")],
     "gate": [("pair", "pair_gate", "gate_step")],
-    "vbb": [("bank", "bank_vbb", "vbb_step"), ("buffer", "buffer_vbb", "vbb_step")],
+    "vbb": [("buffer", "buffer_vbb", "vbb_step")],
+    "vboff": [("bank", "bank_vboff", "vboff_step")],
 }
+
+# bias nets whose swing path comes from the loss that they add, not from the whole circuit
+BIASES = ("vbb", "vboff")
 
 CONTRIBUTORS = {
     "tank": "tank loss, thermal",
@@ -28,6 +32,7 @@ CONTRIBUTORS = {
     "pair_flicker_fm": "pair flicker, as FM",
     "gates_fm": "varactor gates, 1.5 kohm and VBV divider, as FM",
     "vbb_fm": "VBB divider, as FM",
+    "vboff_fm": "bank bias VBOFF, as FM",
 }
 
 
@@ -219,21 +224,21 @@ class Model:
         return total
 
     def amplitude_slope(self, code, kind, row):
-        """dA/dx: from the whole circuit for the tail and the gate, and for VBB from the loss
-        that it adds to the bank and the buffer, since the swing of a current-driven tank goes
-        as 1/G."""
-        if kind != "vbb":
+        """dA/dx: from the whole circuit for the tail and the gate, and for VBB and VBOFF from
+        the loss that they add to the buffer and the bank, since the swing of a current-driven
+        tank goes as 1/G."""
+        if kind not in BIASES:
             table = self.measured_sensitivity(code, "amplitude_sensitivity", kind)
             points = sorted(table)
             if len(points) < 2:
                 raise ModelError(f"code {code}: {kind} amplitude changes at fewer than two points")
             return interpolate(points, [table[point] for point in points], row["vtune"])
-        step = self.step("vbb_step")
         conductance = 0.0
-        for block in ("bank", "buffer"):
+        for block, changed, key in DIRECT[kind]:
+            step = self.step(key)
             points = self.points("1", code)
             vtunes = [point["vtune"] for point in points]
-            values = [(finite(need(point, block + "_vbb", "point")[1], "conductance")
+            values = [(finite(need(point, changed, "point")[1], "conductance")
                        - finite(point[block][1], "conductance")) / step for point in points]
             conductance += interpolate(vtunes, values, row["vtune"])
         return -row["amplitude"] * conductance / row["conductance"]
@@ -303,6 +308,8 @@ class Model:
                                              spectrum_at(record, "gates", offset), offset)
         parts["vbb_fm"] = noise.modulation(sensitivity["vbb"],
                                            spectrum_at(record, "vbb", offset), offset)
+        parts["vboff_fm"] = noise.modulation(sensitivity["vboff"],
+                                             spectrum_at(record, "vboff", offset), offset)
         factors = {"gamma": gamma, "pair": pair_factor, "tail": tail_factor}
         return parts, factors
 

@@ -8,15 +8,16 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8$", re.IGNORECASE)
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_1$", re.IGNORECASE)
 
-# nets that join two blocks inside vco_core: the pair's common source and the varactor bias
-SHARED = ("tail", "vbv")
+# nets that join two blocks inside vco_core: the pair's common source, the varactor bias and
+# the bank's switch plate biases
+SHARED = ("tail", "vbv", "vboff", "vbon")
 
 # inner net prefixes that name the block, as the extraction names them after the schematic
 PREFIXES = {"xvar_": "varactor", "xbank_": "bank", "xtail_": "tail", "xbias_": "bias"}
 
 BLOCK_PORTS = {
     "varactor": ["TANKP", "TANKN", "VTUNE", "vbv", "VSS"],
-    "bank": ["TANKP", "TANKN", "BAND0", "BAND1", "VBB", "VDD", "VSS"],
+    "bank": ["TANKP", "TANKN", "BAND0", "BAND1", "VBOFF", "VBON", "VDD", "VSS"],
     "pair": ["TANKP", "TANKN", "IREF", "ISS_EN", "ISS_1_EN", "VDD", "VSS"],
 }
 
@@ -159,6 +160,13 @@ class Core:
         for needed in ("tankp", "tankn", "vtune", "vss", "vdd"):
             if needed not in lower_ports:
                 raise NetlistError(f"vco_core has no port {needed.upper()}")
+
+        # An extraction drawn before the bank had its own bias string holds no vboff or vbon,
+        # and its bank block would run with the switch plates tied to VSS, so it is refused.
+        nets = {net.lower() for element in self.elements for net in element.nets}
+        for needed in SHARED:
+            if needed not in nets:
+                raise NetlistError(f"vco_core has no net {needed}")
         self.boundary = lower_ports | set(SHARED)
         self._split()
 

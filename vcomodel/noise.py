@@ -44,6 +44,10 @@ def modulation(sensitivity, density, offset):
 
 
 def dbc(ratio):
-    if ratio <= 0:
-        raise ValueError("phase noise must be positive")
+    """A power ratio in dB; a source that reaches nothing at a point (VBOFF with every bank
+    switch on) gives exactly zero, which is minus infinity."""
+    if ratio < 0 or math.isnan(ratio):
+        raise ValueError("phase noise must not be negative")
+    if ratio == 0:
+        return -math.inf
     return 10 * math.log10(ratio)

@@ -13,9 +13,20 @@ XCF TANKP TANKN sky130_fd_pr__cap_mim_m3_1 l=12.3 w=12.3
 XUP TANKP net_1 sky130_fd_pr__cap_mim_m3_1 l=11.6 w=11.6
 XUN TANKN net_2 sky130_fd_pr__cap_mim_m3_1 l=11.6 w=11.6
 XSW net_1 xbank_g0 net_2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
+XRB1 net_1 xbank_b0 VSS sky130_fd_pr__res_high_po_0p35 l=18
+XRB2 net_2 xbank_b0 VSS sky130_fd_pr__res_high_po_0p35 l=18
+XBOFF xbank_b0 xbank_g0 vboff VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XBON xbank_b0 xbank_g0 vbon VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XDIV VDD vbv VSS sky130_fd_pr__res_high_po_0p35 l=87.4
 XDIV2 vbv net_9 VSS sky130_fd_pr__res_high_po_0p35 l=87.4
 XDIV3 net_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XSTR1 VDD xbias_s1 VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XSTR2 xbias_s1 vboff VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XSTR3 vboff net_10 VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XSTR4 net_10 vbon VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XSTR5 vbon VSS VSS sky130_fd_pr__res_high_po_0p35 l=87.4
+XCBOFF vboff VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+XCBON vbon VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 C1 TANKP TANKN 10f
 C2 TANKP VSS 20f
 C3 TANKN xvar_gn 2f
@@ -24,4 +35,6 @@ C5 net_2 VSS 3f
 C6 TANKN tail 4f
 C7 TANKN VTUNE 12f
 C8 net_9 VDD 2f
+C9 vboff xbank_b0 1f
+C10 vbon VSS 5f
 .ends vco_core
