@@ -3,7 +3,7 @@
 
 * VTUNE near code 0's knee of the C-V step, where the tail current moves the frequency most
 .param iss1_en=0 band0=0 band1=0 vtune=1.0
-.param edge=30n
+.param edge=50n
 .csparam vdd=vdd
 .csparam edge=edge
 .include benches/drivers.sp
@@ -25,7 +25,7 @@ let edge_end = edge + 100p
 let tstop = edge + 160n
 let h = vdd
 echo "edge = $&edge" > modestep_plan.txt
-echo "before_start = 20e-9" >> modestep_plan.txt
+echo "before_start = 30e-9" >> modestep_plan.txt
 echo "check = 150e-9" >> modestep_plan.txt
 echo "window = 10e-9" >> modestep_plan.txt
 
