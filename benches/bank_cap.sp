@@ -6,11 +6,15 @@ cievco24 vco_bank differential capacitance and Q at 2.44 GHz for each code
 .csparam supply={vdd}
 .csparam freq={freq}
 
-* supply, and VBB as vco_bias gives it (0.72 VDD behind about 0.8 Mohm, decoupled)
+* supply, and the plate biases as vco_bias gives them: VBOFF at 0.72 VDD behind about
+* 0.9 Mohm with 16.5 pF, VBON at 0.04 VDD behind about 170 kohm with 5.5 pF
 VDD vdd 0 {vdd}
-VBBS vbb_src 0 {0.72*vdd}
-RBB vbb_src vbb 800k
-CBB vbb 0 5.5p
+VOFFS vboff_src 0 {0.72*vdd}
+ROFF vboff_src vboff 900k
+COFF vboff 0 16.5p
+VONS vbon_src 0 {0.04*vdd}
+RON vbon_src vbon 170k
+CON vbon 0 5.5p
 
 * band inputs through 1 kohm
 VB0 band0_src 0 0
@@ -24,7 +28,7 @@ VTN tankn_src 0 dc {vdd} ac 0.5 180
 RTP tankp_src tankp 50
 RTN tankn_src tankn 50
 
-XDUT tankp tankn band0 band1 vbb vdd 0 vco_bank
+XDUT tankp tankn band0 band1 vboff vbon vdd 0 vco_bank
 
 .control
 set num_threads=1

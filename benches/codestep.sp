@@ -3,7 +3,7 @@
 
 * VTUNE near code 0's knee of the C-V step, where VBV moves the frequency most
 .param iss1_en=1 band0=0 band1=1 vtune=1.0
-.param first=25n wait=100n window=10n step=20p
+.param first=25n wait=100n window=10n step=10p
 .param pitch={wait + window}
 .csparam vdd=vdd
 .csparam first=first

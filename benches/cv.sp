@@ -19,7 +19,7 @@ RTP tankp_src tankp 50
 RTN tankn_src tankn 50
 
 XDUT tankp tankn vtune vbv 0 vco_varactor
-XBIAS vbv vbb vdd 0 vco_bias
+XBIAS vbv vbb vboff vbon vdd 0 vco_bias
 
 .control
 set num_threads=1

@@ -144,6 +144,10 @@ XRB48 m47 VBON VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 XRB49 VBON m49 VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 XRB50 m49 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 
+* dummies at both ends of the second drawn array, on VSS as XRD1 and XRD2
+XRD3 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+XRD4 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
+
 * VBOFF reservoir, 9 units: 16.5 pF. A bit turning off takes about 0.45 pC for each of its
 * switch nodes from here, so bit 1's four nodes dip it about 0.1 V; at 5.5 pF the dip held
 * the frequency 1.8 MHz low 100 ns after a step from code 1 to code 0 (ff_cold)

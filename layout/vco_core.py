@@ -757,35 +757,39 @@ CONTROL_XS = (-6.59, -3.99, -1.39)
 CONTROL_EDGE = 8.7
 
 
-def inverter(canvas, x, y, source_high):
-    """nfet 1/0.15 under pfet 2/0.15 on one gate; source_high stops the pfet source short of
-    the VDD tap so that it can go to VBB on met1."""
+def inverter(canvas, x, y, biased):
+    """nfet 1/0.15 under pfet 2/0.15 on one gate. A biased inverter has a 1/0.15 pfet and
+    its sources off the rails: the pfet's stops short of the VDD tap and goes to VBOFF on
+    met1, the nfet's goes up to met2 for VBON. Returns the nfet's source and drain x."""
     regions, fingers = nfet(canvas, x, y, 1.0, 0.15, [0])
-    pfet(canvas, x, y + 2.2, 1.0 if source_high else 2.0, 0.15, [0])
+    pfet(canvas, x, y + 2.2, 1.0 if biased else 2.0, 0.15, [0])
     xg = fingers[0]
-    canvas.box(POLY, xg - 0.075, y - 0.13, xg + 0.075, y + (3.33 if source_high else 4.33))
+    canvas.box(POLY, xg - 0.075, y - 0.13, xg + 0.075, y + (3.33 if biased else 4.33))
     canvas.box(POLY, x - 0.8, y + 1.45, xg + 0.075, y + 1.75)
     poly_contact(canvas, x - 0.65, y + 1.6)
     li_to_met1(canvas, x - 0.65, y + 1.6)
-    canvas.box(LI, regions[1] - 0.085, y + 0.02, regions[1] + 0.085, y + (3.18 if source_high else 4.18))
-    canvas.box(LI, regions[0] - 0.085, y - 0.95, regions[0] + 0.085, y + 0.98)
-    if source_high:
+    canvas.box(LI, regions[1] - 0.085, y + 0.02, regions[1] + 0.085, y + (3.18 if biased else 4.18))
+    if biased:
+        li_to_met1(canvas, regions[0], y + 0.5)
+        met1_to_met2(canvas, regions[0], y + 0.5)
         canvas.box(LI, regions[0] - 0.085, y + 2.22, regions[0] + 0.085, y + 4.6)
         li_to_met1(canvas, regions[0], y + 4.45)
         canvas.box(MET1, regions[0] - 0.145, y + 4.3, regions[0] + 0.145, y + 6.15)
     else:
+        canvas.box(LI, regions[0] - 0.085, y - 0.95, regions[0] + 0.085, y + 0.98)
         canvas.box(LI, regions[0] - 0.085, y + 2.22, regions[0] + 0.085, y + 4.95)
-    return regions[1]
+    return regions
 
 
 def draw_control(layout):
     """Control of one bit (the bit-1 half, left of the axis); the right half is its mirror."""
     canvas = Canvas(layout, "vco_bank_control")
     y = CONTROL_Y
-    outputs = [inverter(canvas, x, y, k == 0) for k, x in enumerate(CONTROL_XS)]
-    stage3, stage2, stage1 = outputs
+    regions = [inverter(canvas, x, y, k == 0) for k, x in enumerate(CONTROL_XS)]
+    stage3, stage2, stage1 = [drain for source, drain in regions]
+    vbon_x = regions[0][0]
 
-    # rails: VSS tap, VDD tap in the nwell, VBB on met1
+    # rails: VSS tap, VDD tap in the nwell, VBOFF on met1
     ptap(canvas, -CONTROL_EDGE, y - 1.33, 0.0, y - 0.92)
     canvas.box(MET1, -CONTROL_EDGE, y - 1.27, 0.0, y - 0.98)
     cut_column_row(canvas, -CONTROL_EDGE, 0.0, y - 1.125)
@@ -810,11 +814,14 @@ def draw_control(layout):
     li_to_met1(canvas, stage3, y + 2.7)
     met1_to_met2(canvas, stage3, y + 2.7)
 
+    # stage 3 nfet source down to the edge, over the VSS rail
+    canvas.box(MET2, vbon_x - 0.15, 0.0, vbon_x + 0.15, y + 0.5)
+
     # band input down to the edge
     pad1 = CONTROL_XS[2] - 0.65
     met1_to_met2(canvas, pad1, y + 1.6)
     canvas.box(MET2, pad1 - 0.15, 0.0, pad1 + 0.15, y + 1.6)
-    return canvas, stage2, stage3, pad1
+    return canvas, stage2, stage3, pad1, vbon_x
 
 
 def cut_column_row(canvas, x1, x2, y):
@@ -861,7 +868,7 @@ def draw_vco_bank(layout):
     canvas.label(MET5, "TANKN", outer / 2, strap_top - 2.0)
 
     # control, bit 1 left of the axis and bit 0 its mirror
-    control, gate_x, bias_x, band_x = draw_control(layout)
+    control, gate_x, bias_x, band_x, vbon_x = draw_control(layout)
     canvas.place(control, 0, 0)
     canvas.place(control, 0, 0, mirror=True, rotate=2)
     y = CONTROL_Y
@@ -886,12 +893,18 @@ def draw_vco_bank(layout):
     # ground, supplies and band inputs at the bottom edge
     canvas.box(MET2, -0.2, 0.0, 0.2, bodies[0])
     met1_to_met2(canvas, 0.0, y - 1.125)
-    for x, name in ((-CONTROL_EDGE + 0.3, "VDD"), (CONTROL_EDGE - 0.3, "VBB")):
+    for x, name in ((-CONTROL_EDGE + 0.3, "VDD"), (CONTROL_EDGE - 0.3, "VBOFF")):
         level = y + 5.075 if name == "VDD" else y + 6.0
         bottom = LI if name == "VDD" else MET1
         via_stack(canvas, x - 0.3, level - 0.3, x + 0.3, level + 0.3, MET3, bottom=bottom)
         canvas.box(MET3, x - 0.5, 0.0, x + 0.5, level + 0.3)
         canvas.label(MET3, name, x, 0.5)
+
+    # VBON: both stage 3 nfet sources joined on met3 along the bottom edge
+    for x in (vbon_x, -vbon_x):
+        stack_23(canvas, x, 0.3)
+    canvas.box(MET3, vbon_x - 0.3, 0.0, -vbon_x + 0.3, 0.6)
+    canvas.label(MET3, "VBON", -vbon_x, 0.3)
     canvas.label(MET2, "VSS", 0.0, 0.5)
     canvas.label(MET2, "BAND1", band_x, 0.5)
     canvas.label(MET2, "BAND0", -band_x, 0.5)
@@ -1215,41 +1228,57 @@ BIAS_RES_X = 3.0
 BIAS_RES_Y = 4.7
 BIAS_RING = 0.5
 BIAS_RING_GAP = 0.6
-VBV_UNIT = 13
 
-# decoupling array
+# taps, in units from VDD
+VBV_UNITS = 13
+VBB_UNITS = 14
+VBOFF_UNITS = 14
+VBON_UNITS = 48
+
+# decoupling arrays
 BIAS_MIM_SIDE = 30.0
 MIM_X = 51.0
 MIM_Y = 3.0
 MIM_PITCH_X = 32.0
 MIM_PITCH_Y = 32.0
-MIM_COLUMNS = 5
 MIM_ROWS = 3
-VBB_COLUMN = 4
+DIVIDER_COLUMNS = 5
+PLATE_COLUMNS = 4
 
-# top routing
+# routing over each block, pins by unit column
 ROUTE_Y = 96.5
-VBV_BUS_Y = 98.5
-VBB_BUS_Y = 101.1
+FIRST_PIN = 4
+SECOND_PIN = BIAS_UNITS - 6
+FIRST_BUS_Y = 98.5
+SECOND_BUS_Y = 101.1
 BIAS_BUS = 2.0
-BIAS_WIDTH = 212.0
-BIAS_HEIGHT = 105.0
 BIAS_PIN = 2.0
+VDD_EDGE = (0.3, 1.1)
+
+# the bank's plate bias block on the divider block, its MIM contact columns 0.3 um over the VBB bus
+PLATE_Y = 100.6
+BIAS_WIDTH = 212.0
+BIAS_HEIGHT = 204.2
 
 
-def draw_vco_bias(layout):
-    canvas = Canvas(layout, "vco_bias")
+def bias_block(canvas, y0, first, second, mim_columns):
+    """A string of 50 units with a dummy at each end, its ring and its MIM array, from y0 up.
 
-    # resistor units, dummies at both ends
+    first and second give each tap's name and its count of units from VDD. The last MIM
+    column decouples the second tap and the others the first; both taps leave on met4 at
+    the left edge. VDD comes in on met2 at the bottom, under the first unit. Returns the
+    MIM array's met3 sheet.
+    """
     columns = [BIAS_RES_X + k * BIAS_RES_PITCH for k in range(BIAS_UNITS + 2)]
+    res_y = y0 + BIAS_RES_Y
     for x in columns:
-        res_high_po(canvas, x, BIAS_RES_Y, BIAS_RES_LENGTH)
-    bottom_y = (BIAS_RES_Y - 2.16, BIAS_RES_Y)
-    top_y = (BIAS_RES_Y + BIAS_RES_LENGTH, BIAS_RES_Y + BIAS_RES_LENGTH + 2.16)
+        res_high_po(canvas, x, res_y, BIAS_RES_LENGTH)
+    bottom_y = (res_y - 2.16, res_y)
+    top_y = (res_y + BIAS_RES_LENGTH, res_y + BIAS_RES_LENGTH + 2.16)
 
     # One psdm and one rpm cover the array: the units' own psdm leave 0.23 um gaps, under
     # the 0.38 um psdm spacing.
-    rpm = (columns[0] - 0.635, BIAS_RES_Y - 2.36, columns[-1] + 0.635, BIAS_RES_Y + BIAS_RES_LENGTH + 2.36)
+    rpm = (columns[0] - 0.635, res_y - 2.36, columns[-1] + 0.635, res_y + BIAS_RES_LENGTH + 2.36)
     canvas.box(RPM, *rpm)
     ring_box = (rpm[0] - BIAS_RING_GAP - BIAS_RING, rpm[1] - BIAS_RING_GAP - BIAS_RING,
                 rpm[2] + BIAS_RING_GAP + BIAS_RING, rpm[3] + BIAS_RING_GAP + BIAS_RING)
@@ -1268,65 +1297,81 @@ def draw_vco_bias(layout):
         canvas.box(LI, columns[-1] - 0.175, y1, ring_box[2], y2)
     canvas.box(LI, columns[BIAS_UNITS] - 0.175, bottom_y[0], columns[-1] + 0.175, bottom_y[1])
 
-    # VDD from the first unit's foot down to the bottom edge
+    # VDD at the first unit's foot
     vdd_x = columns[1]
     via_stack(canvas, vdd_x - 0.175, bottom_y[0] + 0.1, vdd_x + 0.175, bottom_y[1] - 0.1, MET2)
     canvas.box(MET2, vdd_x - 0.175, ring_box[1] + BIAS_RING, vdd_x + 0.175, bottom_y[1] - 0.1)
-    canvas.box(MET2, vdd_x - BIAS_PIN / 2, 0.0, vdd_x + BIAS_PIN / 2, ring_box[1] + BIAS_RING + 0.4)
-    canvas.label(MET2, "VDD", vdd_x, 0.5)
+    canvas.box(MET2, vdd_x - BIAS_PIN / 2, y0, vdd_x + BIAS_PIN / 2, ring_box[1] + BIAS_RING + 0.4)
 
-    # VBV tap at the top of unit 13, VBB tap at the foot of unit 15
-    vbv_x, vbb_x = columns[VBV_UNIT], columns[VBV_UNIT + 2]
-    via_stack(canvas, vbv_x - 0.175, top_y[0] + 0.1, vbv_x + 0.175, top_y[1] - 0.1, MET2)
-    via_stack(canvas, vbb_x - 0.175, bottom_y[0] + 0.1, vbb_x + 0.175, bottom_y[1] - 0.1, MET2)
-    canvas.box(MET2, vbv_x - 0.175, top_y[0] + 0.1, vbv_x + 0.175, ROUTE_Y + 0.5)
-    canvas.box(MET2, vbb_x - 0.175, bottom_y[0] + 0.1, vbb_x + 0.175, ROUTE_Y + 0.5)
-
-    # VBV and VBB up to the top edge on met3, clear of the array's bottom plates
-    vbv_pin, vbb_pin = columns[4], columns[BIAS_UNITS - 6]
-    canvas.box(MET2, vbv_pin - BIAS_PIN / 2, ROUTE_Y, vbv_x + 0.175, ROUTE_Y + 0.5)
-    canvas.box(MET2, vbb_x - 0.175, ROUTE_Y, vbb_pin + BIAS_PIN / 2, ROUTE_Y + 0.5)
-    for x in (vbv_pin, vbb_pin):
-        via_stack(canvas, x - BIAS_PIN / 2, ROUTE_Y, x + BIAS_PIN / 2, ROUTE_Y + 1.2, MET3, MET2)
-        canvas.box(MET3, x - BIAS_PIN / 2, ROUTE_Y, x + BIAS_PIN / 2, BIAS_HEIGHT)
-    canvas.label(MET3, "VBV", vbv_pin, BIAS_HEIGHT - 0.5)
-    canvas.label(MET3, "VBB", vbb_pin, BIAS_HEIGHT - 0.5)
+    # taps: after an odd count at the top of the last unit, after an even count at the
+    # foot of the next; met2 up to the route, met3 up to the tap's bus
+    route_y = y0 + ROUTE_Y
+    pins = []
+    for units, pin_column, bus_y in ((first[1], FIRST_PIN, y0 + FIRST_BUS_Y),
+                                     (second[1], SECOND_PIN, y0 + SECOND_BUS_Y)):
+        tap_x, head = (columns[units], top_y) if units % 2 else (columns[units + 1], bottom_y)
+        pin_x = columns[pin_column]
+        via_stack(canvas, tap_x - 0.175, head[0] + 0.1, tap_x + 0.175, head[1] - 0.1, MET2)
+        canvas.box(MET2, tap_x - 0.175, head[0] + 0.1, tap_x + 0.175, route_y + 0.5)
+        canvas.box(MET2, min(pin_x - BIAS_PIN / 2, tap_x - 0.175), route_y,
+                   max(pin_x + BIAS_PIN / 2, tap_x + 0.175), route_y + 0.5)
+        via_stack(canvas, pin_x - BIAS_PIN / 2, route_y, pin_x + BIAS_PIN / 2, route_y + 1.2, MET3, MET2)
+        canvas.box(MET3, pin_x - BIAS_PIN / 2, route_y, pin_x + BIAS_PIN / 2, bus_y + BIAS_BUS)
+        via_stack(canvas, pin_x - BIAS_PIN / 2, bus_y, pin_x + BIAS_PIN / 2, bus_y + BIAS_BUS, MET4, MET3)
+        pins.append(bus_y)
 
     # MIM units, bottom plates on one met3 sheet
+    mim_y = y0 + MIM_Y
     plates = {}
-    for column in range(MIM_COLUMNS):
+    for column in range(mim_columns):
         for row in range(MIM_ROWS):
             x = MIM_X + column * MIM_PITCH_X
-            y = MIM_Y + row * MIM_PITCH_Y
+            y = mim_y + row * MIM_PITCH_Y
             plates[column, row] = mim(canvas, x, y, BIAS_MIM_SIDE)
-    last_x = MIM_X + (MIM_COLUMNS - 1) * MIM_PITCH_X
-    top_row_y = MIM_Y + (MIM_ROWS - 1) * MIM_PITCH_Y
-    sheet = (MIM_X - 0.2, MIM_Y - 0.2, last_x + BIAS_MIM_SIDE + 1.7, top_row_y + BIAS_MIM_SIDE + 0.2)
+    last_x = MIM_X + (mim_columns - 1) * MIM_PITCH_X
+    top_row_y = mim_y + (MIM_ROWS - 1) * MIM_PITCH_Y
+    sheet = (MIM_X - 0.2, mim_y - 0.2, last_x + BIAS_MIM_SIDE + 1.7, top_row_y + BIAS_MIM_SIDE + 0.2)
     canvas.box(MET3, *sheet)
-    for column in range(MIM_COLUMNS):
+    for column in range(mim_columns):
         bottom = plates[column, 0][1]
         canvas.box(MET4, bottom[0], bottom[1], bottom[2], top_row_y + BIAS_MIM_SIDE + 0.1)
 
-    # top plates joined down each column, then to their bus
+    # top plates joined down each column, then to their bus and out at the left edge
     strap = (12.0, 18.0)
-    for column in range(MIM_COLUMNS):
+    for column in range(mim_columns):
         x = MIM_X + column * MIM_PITCH_X
-        bus_y = VBB_BUS_Y if column == VBB_COLUMN else VBV_BUS_Y
-        canvas.box(MET4, x + strap[0], MIM_Y + 1.0, x + strap[1], bus_y + BIAS_BUS)
-    vbv_end = MIM_X + (VBB_COLUMN - 1) * MIM_PITCH_X + strap[1]
-    vbb_end = MIM_X + VBB_COLUMN * MIM_PITCH_X + strap[1]
-    canvas.box(MET4, vbv_pin - BIAS_PIN / 2, VBV_BUS_Y, vbv_end, VBV_BUS_Y + BIAS_BUS)
-    canvas.box(MET4, vbb_pin - BIAS_PIN / 2, VBB_BUS_Y, vbb_end, VBB_BUS_Y + BIAS_BUS)
-    via_stack(canvas, vbv_pin - BIAS_PIN / 2, VBV_BUS_Y, vbv_pin + BIAS_PIN / 2, VBV_BUS_Y + BIAS_BUS, MET4, MET3)
-    via_stack(canvas, vbb_pin - BIAS_PIN / 2, VBB_BUS_Y, vbb_pin + BIAS_PIN / 2, VBB_BUS_Y + BIAS_BUS, MET4, MET3)
+        bus_y = pins[1] if column == mim_columns - 1 else pins[0]
+        canvas.box(MET4, x + strap[0], mim_y + 1.0, x + strap[1], bus_y + BIAS_BUS)
+    for (name, _), bus_y, column in zip((first, second), pins, (mim_columns - 2, mim_columns - 1)):
+        canvas.box(MET4, 0.0, bus_y, MIM_X + column * MIM_PITCH_X + strap[1], bus_y + BIAS_BUS)
+        canvas.label(MET4, name, 0.5, bus_y + BIAS_BUS / 2)
 
-    # VSS: sheet down to the bottom edge, and over met2 to the ring
+    # VSS: the sheet's foot, and over met2 to the ring
     vss_x = MIM_X + 1.5
-    canvas.box(MET3, vss_x - BIAS_PIN / 2 - 0.5, 0.0, vss_x + BIAS_PIN / 2 + 0.5, sheet[1])
-    via_stack(canvas, vss_x - BIAS_PIN / 2, 1.0, vss_x + BIAS_PIN / 2, MIM_Y - 0.6, MET3, MET2)
-    link = (ring_box[2] - 4.0, 1.0, vss_x + BIAS_PIN / 2, ring_box[1] + BIAS_RING)
+    via_stack(canvas, vss_x - BIAS_PIN / 2, y0 + 1.0, vss_x + BIAS_PIN / 2, mim_y - 0.6, MET3, MET2)
+    link = (ring_box[2] - 4.0, y0 + 1.0, vss_x + BIAS_PIN / 2, ring_box[1] + BIAS_RING)
     canvas.box(MET2, *link)
     cut_array(canvas, VIA1, 0.15, 0.17, ring_box[2] - 4.0, ring_box[1], ring_box[2], ring_box[1] + BIAS_RING, 0.085)
+    return sheet
+
+
+def draw_vco_bias(layout):
+    canvas = Canvas(layout, "vco_bias")
+
+    # varactor and buffer divider, and the bank's plate bias above it
+    bias_block(canvas, 0.0, ("VBV", VBV_UNITS), ("VBB", VBB_UNITS), DIVIDER_COLUMNS)
+    plate = bias_block(canvas, PLATE_Y, ("VBOFF", VBOFF_UNITS), ("VBON", VBON_UNITS), PLATE_COLUMNS)
+
+    # VDD pin, and up the left edge to the plate string
+    vdd_x = BIAS_RES_X + BIAS_RES_PITCH
+    canvas.box(MET2, VDD_EDGE[0], 0.0, VDD_EDGE[1], PLATE_Y + 1.0)
+    for y in (0.0, PLATE_Y):
+        canvas.box(MET2, VDD_EDGE[0], y, vdd_x, y + 1.0)
+    canvas.label(MET2, "VDD", vdd_x, 0.5)
+
+    # VSS: the lower sheet down to the bottom edge, and on up to the upper sheet
+    vss_x = MIM_X + 1.5
+    canvas.box(MET3, vss_x - BIAS_PIN / 2 - 0.5, 0.0, vss_x + BIAS_PIN / 2 + 0.5, plate[1])
     canvas.label(MET3, "VSS", vss_x, 0.5)
 
     # outline
@@ -1435,15 +1480,30 @@ def draw(layout):
     to_bus(MET2, bias_left + 3.83, 2.0, 1.0, vdd_y)
     to_bus(MET3, bias_left + 52.5, 3.0, 1.0, vss_y)
 
-    # VBB from the top of the bias round to the bank, and down to the edge as a port
-    vbb_x = half + SIDE_CHANNEL / 2
-    vbb_top = bias.bbox()[3] + 2.0
-    vbb_y = -2.25
-    vline(core, MET3, bias_left + 39.52, 100.0, vbb_top + 0.5, 2.0)
-    hline(core, MET3, vbb_top, vbb_x - 0.5, bias_left + 40.52, 1.0)
-    vline(core, MET3, vbb_x, vbb_y - 0.5, vbb_top + 0.5, 1.0)
-    hline(core, MET3, vbb_y, 8.4 - 0.5, vbb_x + 0.5, 1.0)
-    vline(core, MET3, 8.4, vbb_y - 0.5, 0.5, 1.0)
+    # Bias taps leave the bias's left edge on met4 and run down the channel beside the
+    # bank on met3. The nearest to the bank turns under it highest, so that none crosses.
+    def down_channel(x, level, y):
+        hline(core, MET4, level, x - 0.4, bias_left, BIAS_BUS)
+        stack(core, x - 0.4, level - BIAS_BUS / 2, x + 0.4, level + BIAS_BUS / 2, MET4, MET3)
+        vline(core, MET3, x, y - 0.5, level + BIAS_BUS / 2, 0.8)
+
+    # VBOFF and VBON to the bank
+    vboff_x = half + 2.6
+    vboff_y = -2.25
+    down_channel(vboff_x, PLATE_Y + FIRST_BUS_Y + BIAS_BUS / 2, vboff_y)
+    hline(core, MET3, vboff_y, 8.4 - 0.5, vboff_x + 0.4, 1.0)
+    vline(core, MET3, 8.4, vboff_y - 0.5, 0.5, 1.0)
+    vbon_x = half + 4.1
+    vbon_y = -5.75
+    down_channel(vbon_x, PLATE_Y + SECOND_BUS_Y + BIAS_BUS / 2, vbon_y)
+    hline(core, MET3, vbon_y, 6.41 - 0.5, vbon_x + 0.4, 1.0)
+    vline(core, MET3, 6.41, vbon_y - 0.5, 0.5, 1.0)
+
+    # VBB down to the edge as a port
+    vbb_x = half + 5.6
+    vbb_y = -8.5
+    down_channel(vbb_x, SECOND_BUS_Y + BIAS_BUS / 2, vbb_y)
+    hline(core, MET3, vbb_y, 30.0 - 0.5, vbb_x + 0.4, 1.0)
     drop(MET3, 30.0, 1.0, vbb_y, "VBB")
 
     # TAIL from the pair down to the tail's strip, on met3 under the pair
@@ -1471,12 +1531,14 @@ def draw(layout):
     stack(core, vtune_x - 0.5, vtune_y - 0.5, vtune_x + 0.5, vtune_y + 0.5, MET3, MET2)
     drop(MET2, vtune_x, 1.0, vtune_y + 0.5, "VTUNE")
 
-    # VBV from the top of the bias to both varactor gate biases
-    vbv_x = bias_left + 6.32
+    # VBV from the bias's left edge to both varactor gate biases
+    vbv_x = half + 7.1
     vbv_y = varactor_y - 3.1
-    stack(core, vbv_x - 1.0, bias.bbox()[3] - 2.0, vbv_x + 1.0, bias.bbox()[3] - 0.5, MET3, MET2)
-    vline(core, MET2, vbv_x, bias.bbox()[3] - 2.0, vbv_y + 0.3, 1.0)
-    hline(core, MET2, vbv_y, -3.5, vbv_x + 0.5, 0.6)
+    vbv_level = FIRST_BUS_Y + BIAS_BUS / 2
+    hline(core, MET4, vbv_level, vbv_x - 0.4, bias_left, BIAS_BUS)
+    stack(core, vbv_x - 0.4, vbv_level - BIAS_BUS / 2, vbv_x + 0.4, vbv_level + BIAS_BUS / 2, MET4, MET2)
+    vline(core, MET2, vbv_x, vbv_level - BIAS_BUS / 2, vbv_y + 0.3, 0.8)
+    hline(core, MET2, vbv_y, -3.5, vbv_x + 0.4, 0.6)
     for sign in (-1, 1):
         vline(core, MET2, sign * 3.0, vbv_y - 0.3, varactor_y + 0.5, 1.0)
 

@@ -70,14 +70,18 @@ class Run:
 
     def area(self, cell):
         """A drawn cell's area from its own sign-off report beside this one."""
+        return self.printed_figure(cell, f"{cell}.area_um2")
+
+    def printed_figure(self, cell, name):
+        """A figure of a drawn cell's own sign-off report beside this one."""
         path = os.path.join(os.path.dirname(self.folder), cell, "report.json")
         if not os.path.isfile(path):
             raise DatasheetError(f"{path}: no such file")
         with open(path) as handle:
             figures = json.load(handle).get("figures", {})
-        if f"{cell}.area_um2" not in figures:
-            raise DatasheetError(f"{path} holds no {cell}.area_um2")
-        return figures[f"{cell}.area_um2"]
+        if name not in figures:
+            raise DatasheetError(f"{path} holds no {name}")
+        return figures[name]
 
     def printed(self, bench, corner, name):
         """A figure that a bench printed in its run log."""
@@ -310,9 +314,37 @@ def write(run, folder, out):
               f"extracted core, {source}). The synthesizer's loop and band search take this up.",
               ""]
 
+    lines += ["## Band and mode changes while running", "",
+              "The band code may change while the core runs, as it does on a channel hop or in "
+              "the band search. Each bit's switch plates then move between VBOFF and VBON, which "
+              "come from a divider of their own, so VBV and the buffer's VBB carry no switched "
+              "charge. Wait 100 ns after a code change before counting or locking. The mode "
+              "(ISS_1_EN) steps the frequency by several MHz and kicks the tail current, which "
+              "recovers through the tail filter over about 5 us, so set the mode before the loop "
+              "locks.", "",
+              "| corner | code step: error at 100 ns, worst (MHz) | VBV step (mV) "
+              "| buffer swing, smallest (mV) | ISS_1_EN rising: tail at 150 ns (%), frequency "
+              "step (MHz) | ISS_1_EN falling: tail at 150 ns (%) |",
+              "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        error = run.row("code_step_error", corner)
+        vbv = run.row("code_step_vbv", corner)
+        swing = run.row("code_step_swing", corner)
+        rise = run.row("mode_kick_rise", corner)
+        fall = run.row("mode_kick_fall", corner)
+        step = run.printed("modestep", corner, "f_step_rise_mhz")
+        lines.append(f"| {corner} | {error:+.2f} | {vbv:+.2f} | {swing:.0f} | {rise:+.2f}, "
+                     f"{step:+.1f} | {fall:+.2f} |")
+    lines += ["", "The code steps 2, 1, 0, 3 every 110 ns in high-current mode at VTUNE 1.0 V, and "
+              "each frequency is read over 10 ns centred 100 ns after its step, against a run that "
+              "holds the new code from the start to the same time. The mode step runs at code 0 "
+              "and VTUNE 1.0 V, and the tail current at 150 ns after the edge is given against "
+              "that of the other mode held from the start (positive is a sag). Code-step and "
+              f"mode-step benches on the extracted core (transistors), {source}.", ""]
+
     lines += ["## Power-up", ""]
     settle = max(run.row("powerup_settle", corner) for corner in CORNERS)
-    lines += [f"After VDD and IREF ramp up in 10 us, VBV, VBB and the tail gate settle within 1% "
+    lines += [f"After VDD and IREF ramp up in 10 us, VBV, VBB, VBOFF, VBON and the tail gate settle within 1% "
               f"in at most {settle:.0f} us over the corners (power-up bench on the extracted core, "
               f"{source}). Hold ISS_EN low for "
               "200 us after power-up. The bias then stays settled in standby.", ""]
@@ -326,8 +358,10 @@ def write(run, folder, out):
 
     area = run.area("vco_core")
     lines += ["## Layout", "", "![vco_core layout](vco_core.png)", ""]
-    lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 (436.8 x 200.7 um, from the "
-              f"{source}). The inductor and the buffer are placed beside it.", ""]
+    width = run.printed_figure("vco_core", "vco_core.width_um")
+    height = run.printed_figure("vco_core", "vco_core.height_um")
+    lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 ({width:.1f} x {height:.1f} um, "
+              f"from the {source}). The inductor and the buffer are placed beside it.", ""]
     lines += LIMITS
 
     with open(os.path.join(out, "datasheet.md"), "w") as handle:

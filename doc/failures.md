@@ -38,6 +38,14 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 At ff_cold the tail's noise through the swing at the depletion knee of the C-V step leads (-115.8 dBc/Hz in attempt 1), and at 1 MHz the 20/2 unit lowers the tail's current noise by only 3.5 dB more than the 10/1 unit, because the channel's thermal noise (about a fifth of the power at 20/2) does not fall with gate area. About two thirds of the swing's pull on the frequency at the knee is the pair's own capacitance, which rises with swing. At tt the tail's noise near twice the carrier leads (-122.7 dBc/Hz), and the TAIL capacitor that should shunt it made it worse. The model drives the pair with a tank sinusoid of fixed common mode, while the tail node and the tank's common mode move at twice the carrier, so the more capacitance hangs on the tail node, the less the model holds (attempts 2 and 3). The 20/2 unit also left the planted tail-filter fault only 0.9 dB past the -109 dBc/Hz margin at ff_cold (-108.08). Both targets stay in the pending list with attempt 1's figures.
 
+**On bank switch past the oxide limit.** With both bits on, the oxide bench gave 2.003 V at ff_hot against 1.98 V. An on switch's gate sits at VDD, and its plates sat at VSS, where the tank's common-mode ripple pulled them about 20 mV below ground. The on-state plate bias is now VBON, 2/50 of VDD, and the same run gives 1.924 V (oxide bench on the extracted core, with the new bias entered by hand in the netlist, at ff_hot).
+
+**Bank bias shared with VBV and the buffer.** The off-state plate bias was VBB, one divider unit below VBV, with 5.5 pF. A code-step run on the extracted core at ff_cold (codes 2, 1, 0 and 3 every 260 ns, high-current mode, VTUNE 1.0 V) read the frequency about 10 MHz high 250 ns after the step to code 0, with VBB 276 mV and VBV 63 mV down. The plates now take VBOFF and VBON from a second 50-unit string with reservoirs of their own, and VBV moves by about 1 mV.
+
+**Reservoirs too small for the step charge.** Each switch node moves about 0.45 pC between VBOFF and VBON, so bit 1 takes 1.8 pC and a step from code 0 to code 3 puts 2.7 pC into VBON at once. With 5.5 pF on each tap, the code-step bench read -1.5 MHz 100 ns after the step to code 0 at ff_cold, and with 16.5 pF on VBOFF but 5.5 pF on VBON it read +0.85 MHz after the step to code 3, because VBON's jump held the on switches' plates several hundred millivolts high. VBOFF now has 22 pF and VBON 16.5 pF, and the same bench reads -0.36 and +0.33 MHz there (development runs on the extracted core with the bias entered by hand).
+
+**Plates slow to rise at ss_cold.** At 1.62 V and -40 C the stage-3 pull-up (1/0.15 um) has its source at VBOFF, about 1.17 V, and its body at VDD, so it sat barely above threshold. After a bit turned off, its plates took about 300 ns to reach VBOFF, and their troughs dipped below VSS on the way and opened the off switch a little. The code-step bench read about -3 MHz 100 ns after the steps to codes 1 and 0 at ss_cold and ss_passlow_cold_lowv (20 ps steps). At 8/0.15 it reads -0.68 MHz there (10 ps), within 0.1 MHz of a low-threshold 4/0.35 device that was tried, so the kit's standard device was kept.
+
 ## Layout
 
 **MIM contacts split under via4.** The first bank had via4 from the met5 tank straps over the via3 array of each MIM top plate. Magic read the stacked cuts as MIM contacts narrower than 0.32 um and flagged three of them. Each top plate now carries via3 on one half and via4 on the other.
@@ -77,6 +85,12 @@ At ff_cold the tail's noise through the swing at the depletion knee of the C-V s
 **Parallel runs in one folder.** Two `signoff sim` runs of the same bench at different corners wrote into the same run folder and one result was lost. Each parallel run now gets its own folder with `--out`.
 
 **Comparison taken as a redirect.** In the power-up bench `let ramp_only = time < wait` made ngspice read its input from a file named wait and left the vector empty, because `<` on a control line is a redirection. The bench uses `lt`.
+
+**Slow drift in long transients.** A run that held code 0 at ff_cold for 3 us showed VBV rising by about 6 mV/us and the frequency falling by 1.7 MHz/us, with a mean current of about 0.15 uA flowing from the varactor gates into VBV. The device models allow no DC gate current here (no gate tunnelling), and with reltol 1e-5 the drift fell to about 0.3 mV in 350 ns, so it comes from the solver's default tolerance. The code-step bench therefore compares each frequency with a run that holds the new code up to the same time, so both carry the same drift, and it takes the held run's drift out of the VBV and VBB steps.
+
+**Code-step bench at 20 ps.** At 20 ps steps the code-step bench read 0.3 MHz from a run at 5 ps with reltol 1e-5 (ff_cold, after the step to code 3), and at 10 ps within 0.14 MHz. It runs at 10 ps. The mode-step bench read the high-current tail current 2.4% low at 20 ps and runs at 10 ps too.
+
+**Mode step read before the tail settled.** With the ISS_1_EN edge at 30 ns and the reference current taken over 20 to 30 ns, the high-current tail current at ss_hot read 2.962 mA against 2.987 mA with the edge at 50 ns, because the oscillation was still building. The edge is at 50 ns, and the reference window is 30 to 50 ns.
 
 ## Model
 
