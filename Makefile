@@ -17,7 +17,7 @@ typ: merged
 	@grep -h "_ma = " $(TYP)/current/tt/run.log
 
 corners: merged
-	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv powerup --samples 0 -j $(JOBS) --out build/corners
+	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv powerup codestep modestep --samples 0 -j $(JOBS) --out build/corners
 
 # The tune bench takes two VTUNE points here, and both benches run even if the first misses a row.
 crossings: merged

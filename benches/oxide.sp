@@ -3,7 +3,8 @@
 
 * Code 0 at VTUNE 0 and at VDD, where the swing is largest and every switch is off, then code 3
 * at VTUNE = VDD, where every switch is on with its gate at VDD. An on switch sees the same
-* oxide at both VTUNE ends within a few mV, and the varactor's is lower than at code 0.
+* oxide at both VTUNE ends within a few mV, and the varactor's is lower than at code 0. The
+* code 3 run stops at 150 ns, ten times the start-up, since an on switch's stress is steady.
 .param iss1_en=1 band0=0 band1=0
 .include benches/drivers.sp
 .include benches/macro.sp
@@ -32,7 +33,8 @@ while runs < 3
   alter vb1 dc = $&level
   let vt = h * (runs gt 0)
   alter vvt dc = $&vt
-  tran 10p 300n 0 10p
+  let stop = 300n - 150n * (runs gt 1)
+  tran 10p $&stop 0 10p
 
   * varactor: gate to channel (VTUNE) and gate to body (VSS)
   let gate_p = v(xcore.xvar.gp)

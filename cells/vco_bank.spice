@@ -9,12 +9,15 @@ XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * bit 0 control: g0 follows BAND0, b0 sits at VBOFF while the bit is off and at VBON while it is on
+* The stage-3 pull-up's source sits at VBOFF with its body at VDD, so at 1.62 V and -40 C it is
+* barely above threshold; at 1/0.15 um it took about 300 ns to lift the plates, and 8/0.15 um
+* does it within 100 ns.
 XI0N1 nb0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P1 nb0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI0N2 g0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P2 g0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI0N3 b0 g0 VBON VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI0P3 b0 g0 VBOFF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0P3 b0 g0 VBOFF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.44 as=2.16 pd=9.44 ps=14.16
 
 * bit 1 control, same as bit 0, driving two units
 XI1N1 nb1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,7 +25,7 @@ XI1P1 nb1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XI1N2 g1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P2 g1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1N3 b1 g1 VBON VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI1P3 b1 g1 VBOFF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P3 b1 g1 VBOFF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.44 as=2.16 pd=9.44 ps=14.16
 
 * bit 0 unit: 0.28 pF per side in series, about 0.125 pF differential when on
 * 11.6 um rather than 10.85 um, so the lowest band reaches 2.33 GHz with slow transistors and low passives

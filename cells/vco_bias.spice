@@ -148,9 +148,9 @@ XRB50 m49 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 XRD3 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 XRD4 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.4
 
-* VBOFF reservoir, 9 units: 16.5 pF. A bit turning off takes about 0.45 pC for each of its
-* switch nodes from here, so bit 1's four nodes dip it about 0.1 V; at 5.5 pF the dip held
-* the frequency 1.8 MHz low 100 ns after a step from code 1 to code 0 (ff_cold)
+* VBOFF reservoir, 12 units: 22 pF. Each switch node that turns off takes about 0.45 pC
+* from it, so bit 1 dips it about 80 mV; at 5.5 pF the frequency read 1.5 MHz low 100 ns
+* after the step to code 0 (ff_cold)
 XCB1 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB3 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -160,10 +160,20 @@ XCB6 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB7 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB8 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB9 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB10 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB11 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB12 VBOFF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VBON reservoir, 3 units: 5.5 pF, behind only 2 units of the string, so it recovers in
-* about 1 us from the charge that bits turning on bring
-XCB10 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB11 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB12 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* VBON reservoir, 9 units: 16.5 pF. A step from code 0 to code 3 puts 2.7 pC into it at
+* once, and at 5.5 pF its jump held the on switches' plates high enough to read 0.85 MHz
+* 100 ns later (ff_cold)
+XCB13 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB14 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB15 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB16 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB17 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB18 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB19 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB20 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB21 VBON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends vco_bias

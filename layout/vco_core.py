@@ -758,26 +758,44 @@ CONTROL_EDGE = 8.7
 
 
 def inverter(canvas, x, y, biased):
-    """nfet 1/0.15 under pfet 2/0.15 on one gate. A biased inverter has a 1/0.15 pfet and
-    its sources off the rails: the pfet's stops short of the VDD tap and goes to VBOFF on
-    met1, the nfet's goes up to met2 for VBON. Returns the nfet's source and drain x."""
+    """nfet 1/0.15 under pfet 2/0.15 on one gate. A biased inverter has a pfet of four
+    2/0.15 fingers, its third on the nfet's gate, and its sources off the rails: the pfet's
+    go up to VBOFF on met1 across the VDD tap, and its drains join on li under the tap; the
+    nfet's goes up to met2 for VBON. Returns the nfet's source and drain x."""
     regions, fingers = nfet(canvas, x, y, 1.0, 0.15, [0])
-    pfet(canvas, x, y + 2.2, 1.0 if biased else 2.0, 0.15, [0])
     xg = fingers[0]
-    canvas.box(POLY, xg - 0.075, y - 0.13, xg + 0.075, y + (3.33 if biased else 4.33))
-    canvas.box(POLY, x - 0.8, y + 1.45, xg + 0.075, y + 1.75)
     poly_contact(canvas, x - 0.65, y + 1.6)
     li_to_met1(canvas, x - 0.65, y + 1.6)
-    canvas.box(LI, regions[1] - 0.085, y + 0.02, regions[1] + 0.085, y + (3.18 if biased else 4.18))
-    if biased:
-        li_to_met1(canvas, regions[0], y + 0.5)
-        met1_to_met2(canvas, regions[0], y + 0.5)
-        canvas.box(LI, regions[0] - 0.085, y + 2.22, regions[0] + 0.085, y + 4.6)
-        li_to_met1(canvas, regions[0], y + 4.45)
-        canvas.box(MET1, regions[0] - 0.145, y + 4.3, regions[0] + 0.145, y + 6.15)
-    else:
+    if not biased:
+        pfet(canvas, x, y + 2.2, 2.0, 0.15, [0])
+        canvas.box(POLY, xg - 0.075, y - 0.13, xg + 0.075, y + 4.33)
+        canvas.box(POLY, x - 0.8, y + 1.45, xg + 0.075, y + 1.75)
+        canvas.box(LI, regions[1] - 0.085, y + 0.02, regions[1] + 0.085, y + 4.18)
         canvas.box(LI, regions[0] - 0.085, y - 0.95, regions[0] + 0.085, y + 0.98)
         canvas.box(LI, regions[0] - 0.085, y + 2.22, regions[0] + 0.085, y + 4.95)
+        return regions
+
+    # pfet fingers on the gate bar
+    pitch = 0.36 + 0.15
+    finger_regions, pfet_fingers = pfet(canvas, x - 2 * pitch, y + 2.2, 2.0, 0.15, [0] * 4)
+    canvas.box(POLY, xg - 0.075, y - 0.13, xg + 0.075, y + 1.75)
+    for xp in pfet_fingers:
+        canvas.box(POLY, xp - 0.075, y + 1.45, xp + 0.075, y + 4.33)
+    canvas.box(POLY, x - 0.8, y + 1.45, pfet_fingers[-1] + 0.075, y + 1.75)
+
+    # drains, the nfet's among them, joined above the pfet
+    drains = finger_regions[1::2]
+    for xd in drains:
+        canvas.box(LI, xd - 0.085, y + 2.2, xd + 0.085, y + 4.57)
+    canvas.box(LI, regions[1] - 0.085, y + 0.02, regions[1] + 0.085, y + 2.3)
+    canvas.box(LI, drains[0] - 0.085, y + 4.4, drains[-1] + 0.085, y + 4.57)
+
+    # sources
+    li_to_met1(canvas, regions[0], y + 0.5)
+    met1_to_met2(canvas, regions[0], y + 0.5)
+    for xs in finger_regions[0::2]:
+        li_to_met1(canvas, xs, y + 3.9)
+        canvas.box(MET1, xs - 0.145, y + 3.755, xs + 0.145, y + 6.15)
     return regions
 
 
@@ -1235,15 +1253,15 @@ VBB_UNITS = 14
 VBOFF_UNITS = 14
 VBON_UNITS = 48
 
-# decoupling arrays
+# decoupling arrays, MIM columns on the first and the second tap
 BIAS_MIM_SIDE = 30.0
 MIM_X = 51.0
 MIM_Y = 3.0
 MIM_PITCH_X = 32.0
 MIM_PITCH_Y = 32.0
 MIM_ROWS = 3
-DIVIDER_COLUMNS = 5
-PLATE_COLUMNS = 4
+DIVIDER_COLUMNS = (4, 1)
+PLATE_COLUMNS = (4, 3)
 
 # routing over each block, pins by unit column
 ROUTE_Y = 96.5
@@ -1257,17 +1275,18 @@ VDD_EDGE = (0.3, 1.1)
 
 # the bank's plate bias block on the divider block, its MIM contact columns 0.3 um over the VBB bus
 PLATE_Y = 100.6
-BIAS_WIDTH = 212.0
+BIAS_WIDTH = (MIM_X + (max(sum(DIVIDER_COLUMNS), sum(PLATE_COLUMNS)) - 1) * MIM_PITCH_X
+              + BIAS_MIM_SIDE + 3.0)
 BIAS_HEIGHT = 204.2
 
 
 def bias_block(canvas, y0, first, second, mim_columns):
     """A string of 50 units with a dummy at each end, its ring and its MIM array, from y0 up.
 
-    first and second give each tap's name and its count of units from VDD. The last MIM
-    column decouples the second tap and the others the first; both taps leave on met4 at
-    the left edge. VDD comes in on met2 at the bottom, under the first unit. Returns the
-    MIM array's met3 sheet.
+    first and second give each tap's name and its count of units from VDD, and mim_columns
+    the count of MIM columns that decouple each, the first tap's on the left; both taps
+    leave on met4 at the left edge. VDD comes in on met2 at the bottom, under the first
+    unit. Returns the MIM array's met3 sheet.
     """
     columns = [BIAS_RES_X + k * BIAS_RES_PITCH for k in range(BIAS_UNITS + 2)]
     res_y = y0 + BIAS_RES_Y
@@ -1321,28 +1340,29 @@ def bias_block(canvas, y0, first, second, mim_columns):
         pins.append(bus_y)
 
     # MIM units, bottom plates on one met3 sheet
+    first_columns, column_count = mim_columns[0], sum(mim_columns)
     mim_y = y0 + MIM_Y
     plates = {}
-    for column in range(mim_columns):
+    for column in range(column_count):
         for row in range(MIM_ROWS):
             x = MIM_X + column * MIM_PITCH_X
             y = mim_y + row * MIM_PITCH_Y
             plates[column, row] = mim(canvas, x, y, BIAS_MIM_SIDE)
-    last_x = MIM_X + (mim_columns - 1) * MIM_PITCH_X
+    last_x = MIM_X + (column_count - 1) * MIM_PITCH_X
     top_row_y = mim_y + (MIM_ROWS - 1) * MIM_PITCH_Y
     sheet = (MIM_X - 0.2, mim_y - 0.2, last_x + BIAS_MIM_SIDE + 1.7, top_row_y + BIAS_MIM_SIDE + 0.2)
     canvas.box(MET3, *sheet)
-    for column in range(mim_columns):
+    for column in range(column_count):
         bottom = plates[column, 0][1]
         canvas.box(MET4, bottom[0], bottom[1], bottom[2], top_row_y + BIAS_MIM_SIDE + 0.1)
 
     # top plates joined down each column, then to their bus and out at the left edge
     strap = (12.0, 18.0)
-    for column in range(mim_columns):
+    for column in range(column_count):
         x = MIM_X + column * MIM_PITCH_X
-        bus_y = pins[1] if column == mim_columns - 1 else pins[0]
+        bus_y = pins[0] if column < first_columns else pins[1]
         canvas.box(MET4, x + strap[0], mim_y + 1.0, x + strap[1], bus_y + BIAS_BUS)
-    for (name, _), bus_y, column in zip((first, second), pins, (mim_columns - 2, mim_columns - 1)):
+    for (name, _), bus_y, column in zip((first, second), pins, (first_columns - 1, column_count - 1)):
         canvas.box(MET4, 0.0, bus_y, MIM_X + column * MIM_PITCH_X + strap[1], bus_y + BIAS_BUS)
         canvas.label(MET4, name, 0.5, bus_y + BIAS_BUS / 2)
 

@@ -2,7 +2,7 @@
 
 cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the frequency synthesizer of a Bluetooth Low Energy microcontroller, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). An all-NMOS cross-coupled pair drives a tank made of a 3 nH centre-tapped inductor, two AC-coupled inversion-mode varactors, a fixed MIM and a 2-bit switched MIM bank that gives four overlapping sub-bands. A CML buffer drives the divide-by-two stage that follows.
 
-The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor and bank biases, which come from an always-on divider. The oscillator restarts within about 13 ns at the worst corner, on frequency.
+The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor, buffer and bank biases, which come from two always-on dividers. The bank's switches take their plate bias from a divider of their own, so a band change while the core runs leaves the varactor bias alone. The oscillator restarts within about 13 ns at the worst corner, on frequency.
 
 The phase noise at 1 MHz is estimated at -113.8 dBc/Hz at the worst corner (ff_cold) and -116.6 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with its sensitivity taken at every point of the tuning grid. Its oscillation frequency is within 0.58% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
 
@@ -19,7 +19,7 @@ The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_c
               |   |             |             |      |       (CML, 200 fF each)
               | vco_varactor  vco_bank      vco_pair |           ^      ^
               |   ^ VTUNE       ^ BAND1:0     | TAIL |           | VBB  | IREF
-              |   | VBV         | VBB         |      |           |      |
+              |   | VBV         | VBOFF, VBON |      |           |      |
               |  vco_bias ------+-------------|------------------+      |
               |                           vco_tail ---------------------+
               |                          ^    ^    ^
@@ -34,9 +34,9 @@ The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_c
 | vco_core | the five core leaves below, drawn and extracted as one cell |
 | vco_pair | cross-coupled nfet_01v8 pair, 2 x 120/0.15 um in 5 um fingers, with dummies |
 | vco_varactor | two nfet_01v8 inversion-mode varactors (384/0.35 um), 2.2 pF coupling MIMs, 1.5 kohm res_high_po gate bias |
-| vco_bank | fixed MIM (2 x 12.3 um squares), two-bit switched MIM bank (bit 1 is two units of bit 0, 11.6 um squares), switch bias through res_high_po, control inverters |
+| vco_bank | fixed MIM (2 x 12.3 um squares), two-bit switched MIM bank (bit 1 is two units of bit 0, 11.6 um squares), switch plates biased through 50 kohm of res_high_po at VBOFF when off and VBON when on, control inverters |
 | vco_tail | reference diode with replica switch, 251 kohm and 20 pF low-pass, 8-unit and 4-unit tail devices of one 10/1 um unit, ISS_EN and ISS_1_EN switches, enable kick compensator |
-| vco_bias | always-on divider of 50 identical res_high_po units (4.4 Mohm): VBV = 0.74 VDD (22 pF), VBB = 0.72 VDD (5.5 pF) |
+| vco_bias | two always-on dividers of 50 identical res_high_po units (4.4 Mohm each): VBV = 0.74 VDD (22 pF) and the buffer's VBB = 0.72 VDD (5.5 pF) on one, the bank's VBOFF = 0.72 VDD (22 pF) and VBON = 0.04 VDD (16.5 pF) on the other |
 | vco_buffer | AC-coupled CML pair with 217 ohm res_high_po loads, tail of 12 of the tail unit's 10/1 units mirrored from IREF, ISS_EN switch |
 | tank_inductor | two 1.5 nH halves with 2.3 ohm each (Q = 10 at 2.44 GHz); a lumped model that stays outside the drawn core |
 
@@ -59,9 +59,9 @@ Device counts and wiring capacitance are from Magic's extraction in the sign-off
 
 ## Operation
 
-After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the divider charges VBV and VBB and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
+After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the dividers charge VBV, VBB, VBOFF and VBON and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
 
-The macro has no feedback amplifier and no self-biased block. The tail mirrors the external IREF, and the varactor and bank biases come from a passive divider, so there is no loop whose stability or bias start-up needs showing. The only start-up is the oscillator's own, which the startup row holds at every corner.
+The macro has no feedback amplifier and no self-biased block. The tail mirrors the external IREF, and the varactor, buffer and bank biases come from passive dividers, so there is no loop whose stability or bias start-up needs showing. The only start-up is the oscillator's own, which the startup row holds at every corner.
 
 ## Ports
 
@@ -155,10 +155,10 @@ The model bench (`python3 -m vcomodel.bench`, bench `model` of cievco24.toml) ru
 - each block driven by a tank sinusoid at that amplitude and frequency, with its capacitance and loss from the fundamental of its current (the varactor at every point of a 0.1 V grid, and again with its gates 10 mV higher);
 - .noise of vco_core with its tank nodes held, for the pair's differential and the tail's common current and the varactor gate and bias node voltages;
 - in high-current mode, the same transient goes on in 12 ns segments with a 15 mV gate offset on one pair device, the tail current raised by 150 uA and, at the peak-gain point, VDD raised by 30 mV, each followed by an unperturbed segment. Each segment is measured over its last 5 ns against the unperturbed segments either side, interpolated in time, which takes out the start-up's slow drift;
-- each block again at 1.05 and at 0.95 times the swing, the pair with 150 uA more tail current and with the gate offset, and the bank and the buffer input with VBB 15 mV higher (the varactor at both swings at every grid point);
+- each block again at 1.05 and at 0.95 times the swing, the pair with 150 uA more tail current and with the gate offset, the bank with VBOFF 15 mV higher and the buffer input with VBB 15 mV higher (the varactor at both swings at every grid point);
 - VBV forced at code 0's peak-gain point in two transients of their own, because the varactor gates follow VBV through their bias time constant (6 ns at most), too slowly for a segment, and after the model, the tail raised by 60 and 150 uA at code 0's grid point where the model's tail sensitivity is largest.
 
-The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing (a central difference of the two drives) times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBB from the loss that it adds to the bank and the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
+The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset, VBOFF and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing (a central difference of the two drives) times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBOFF and VBB from the loss that each adds to the bank and to the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
 
 | corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM | knee VTUNE (V): tail sensitivity, model and 150 uA step (MHz/mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -181,15 +181,17 @@ The tail's own current noise, as frequency modulation through the swing, leads a
 | buffer | low-current mode, code 3 at VTUNE 0.2 V and code 0 at VTUNE 1.6 V | swing_mv and the tank swing |
 | current | high-current and low-current mode, average over 20 ns of oscillation | idd_high_ma, tail currents |
 | standby | ISS_EN low with IREF running, from a 200 ns transient | idd_off_ua |
-| oxide | high-current mode, code 0, from the ISS_EN edge to 300 ns, VTUNE at 0 and at VDD | vox_max_v, vsw_max_v, vpair_max_v |
+| oxide | high-current mode from the ISS_EN edge: code 0 to 300 ns with VTUNE at 0 and at VDD, code 3 (every switch on) to 150 ns with VTUNE at VDD | vox_max_v, vsw_max_v, vpair_max_v |
 | tail | AC from IREF to the tail gates | corner_khz |
 | cv | vco_varactor with vco_bias, small-signal C and Q at 2.44 GHz over VTUNE | step10_v, step90_v, span |
-| powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB and the tail gate to 1%, oxide during the ramp |
+| powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB, VBOFF, VBON and the tail gate to 1%, oxide during the ramp |
+| codestep | high-current mode at code 0's knee (VTUNE 1.0 V), the code stepping 2, 1, 0, 3 every 110 ns through the BAND inputs; each frequency over 10 ns centred 100 ns after its step, against a run that holds the new code from the operating point to the same time | f_error_worst_mhz and each code's error, vbv_step_mv, vbb_step_mv, buffer_swing_min_mv |
+| modestep | code 0 at VTUNE 1.0 V, ISS_1_EN rising from low-current mode and falling from high-current mode at 50 ns; tail current and frequency over 10 ns at 150 ns after the edge, against the other run's before its edge | itail_kick_rise_pct, itail_kick_fall_pct, f_step_rise_mhz, f_error_rise_mhz, f_error_fall_mhz |
 | range (vco_core) | the drawn core with the inductor and the buffer, code 0 at VTUNE 1.6 V and code 3 at 0.2 V | f_top_ghz, f_bottom_ghz |
 | model | the model bench at one corner: block drives, .noise of the held core and whole-circuit transients with perturbations (Model, above) | pn_1mhz_dbc, f_error_max_pct, pair_small_drive_error_pct, tail_knee_error_pct, each contributor at the worst point |
 | pair_gm, varactor_cv, bank_cap, tail, bias_ratio | each drawn leaf alone, in its own configuration | gm, C-V span, capacitance and Q of each code, filter corner, divider ratios |
 
-The oxide and powerup benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND, ISS_1_EN (1 kohm), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune and start-up decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
+The oxide, powerup, codestep and modestep benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND and ISS_1_EN (1 kohm, 100 ps edges where they change), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune, start-up, code-step and mode-step decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
 
 ## Use
 
