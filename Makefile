@@ -48,7 +48,8 @@ layout:
 	cp build/gds/tank_route.spice cells/tank_route.spice
 
 # Magic gives every finger its own device, which simulates about twelve times slower, so the
-# benches run a copy with the fingers merged back and every capacitor kept.
+# benches run a copy with the fingers merged back and the bias strings joined between their
+# taps, their wiring capacitance moved to the taps.
 merged: gds
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.merged.spice

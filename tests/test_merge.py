@@ -4,7 +4,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
-from merge_fingers import NetlistError, main, merge, spice_number  # noqa: E402
+from merge_fingers import NetlistError, join_strings, main, merge, spice_number  # noqa: E402
 
 
 def devices(lines):
@@ -51,3 +51,46 @@ def test_spice_suffixes():
     assert spice_number("-4.5e-1") == pytest.approx(-0.45)
     with pytest.raises(ValueError):
         spice_number("1.2x")
+
+
+def joined(cases):
+    with open(os.path.join(cases, "extracted_string.spice")) as handle:
+        return join_strings(handle.read().splitlines())
+
+
+def resistors(lines):
+    return {tuple(sorted(line.split()[1:3])): line.split()[-1] for line in lines
+            if line.startswith("X") and "res_high_po" in line}
+
+
+def capacitors(lines):
+    return {tuple(sorted(line.split()[1:3])): spice_number(line.split()[3]) for line in lines
+            if line.startswith("C")}
+
+
+def test_string_units_join_between_taps(cases):
+    lines, units, count = joined(cases)
+    assert (units, count) == (5, 2)
+    found = resistors(lines)
+    assert found[("VDD", "tap")] == "l=30"
+    assert found[("VSS", "tap")] == "l=20"
+
+
+def test_inner_capacitance_goes_to_the_ends_by_place(cases):
+    found = capacitors(joined(cases)[0])
+    assert found[("VDD", "VSS")] == pytest.approx(4e-15 * 2 / 3)
+    assert found[("VSS", "tap")] == pytest.approx(1e-15 + 4e-15 / 3 + 2e-15 / 2)
+    assert found[("VDD", "tap")] == pytest.approx(3e-15 * 2 / 3)
+    assert not any("a" in pair or "b" in pair or "c" in pair for pair in found)
+
+
+def test_units_near_the_tank_or_unlike_stay(cases):
+    found = resistors(joined(cases)[0])
+    # d couples to TANKP, and e joins units of two lengths
+    assert found[("OUT", "d")] == "l=18" and found[("TANKP", "d")] == "l=18"
+    assert found[("OUT", "e")] == "l=18" and found[("VSS", "e")] == "l=20"
+
+
+def test_resistor_line_without_its_nets_fails():
+    with pytest.raises(NetlistError):
+        join_strings([".subckt s A B", "X0 A sky130_fd_pr__res_high_po_0p35 l=10", ".ends s"])
