@@ -83,11 +83,29 @@ class Run:
             raise DatasheetError(f"{path} holds no {name}")
         return figures[name]
 
+    def size(self, cell):
+        """Width and height of a drawn cell's outline, from the GDS that the run signed off."""
+        import klayout.db as db
+
+        path = os.path.join(os.path.dirname(os.path.dirname(self.folder)), "gds", f"{cell}.gds")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such file")
+        layout = db.Layout()
+        layout.read(path)
+        top = layout.cell(cell)
+        if top is None:
+            raise DatasheetError(f"{path} holds no cell {cell}")
+        box = top.dbbox()
+        return box.width(), box.height()
+
     def printed(self, bench, corner, name):
         """A figure that a bench printed in its run log."""
-        folder = os.path.join(self.folder, "spec", bench)
-        path = os.path.join(folder, corner, "run.log")
-        if os.path.isfile(path):
+        folder = os.path.join(self.folder, "spec", bench, corner)
+        # a deck prints its figures in run.log, and a post script in post.log
+        for log in ("run.log", "post.log"):
+            path = os.path.join(folder, log)
+            if not os.path.isfile(path):
+                continue
             with open(path) as handle:
                 for line in handle:
                     match = re.match(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", line)
@@ -318,8 +336,11 @@ def write(run, folder, out):
               "The band code may change while the core runs, as it does on a channel hop or in "
               "the band search. Each bit's switch plates then move between VBOFF and VBON, which "
               "come from a divider of their own, so VBV and the buffer's VBB carry no switched "
-              "charge. Wait 100 ns after a code change before counting or locking. The mode "
-              "(ISS_1_EN) steps the frequency by several MHz and kicks the tail current, which "
+              "charge. Wait 100 ns after a code change before counting or locking. A change of both "
+              "bits at once (code 0 to 3) adds about a quarter of the tank capacitance within a "
+              "few ns, and the swing dips for some tens of ns while the amplitude settles, which "
+              "sets the buffer's smallest swing below. The mode "
+              "(ISS_1_EN) steps the frequency by up to about 15 MHz and kicks the tail current, which "
               "recovers through the tail filter over about 5 us, so set the mode before the loop "
               "locks.", "",
               "| corner | code step: error at 100 ns, worst (MHz) | VBV step (mV) "
@@ -358,8 +379,7 @@ def write(run, folder, out):
 
     area = run.area("vco_core")
     lines += ["## Layout", "", "![vco_core layout](vco_core.png)", ""]
-    width = run.printed_figure("vco_core", "vco_core.width_um")
-    height = run.printed_figure("vco_core", "vco_core.height_um")
+    width, height = run.size("vco_core")
     lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 ({width:.1f} x {height:.1f} um, "
               f"from the {source}). The inductor and the buffer are placed beside it.", ""]
     lines += LIMITS

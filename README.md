@@ -44,18 +44,18 @@ The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_c
 
 ![vco_core](doc/vco_core.png)
 
-vco_core is 436.8 x 200.7 um (87,666 um2). The tank leaves stand in one column on the tank's axis, the varactors at the top edge where the inductor lands, the pair below them and the bank at the bottom. The tail unit is on the left and the bias divider on the right, and the supplies run in a strip along the bottom edge, where every other port is. TANKP and TANKN are met5 planes, 43.9 um wide, over each half of the column, with via4 down to each leaf's tank pads. The layout script computes their resistance from the drawn planes, 0.116 ohm a side from the pins to the far end of the column, and writes it to cells/tank_route.spice. The top level puts it in series with the inductor, because the extraction holds capacitance only.
+vco_core is 500.8 x 214.2 um (107,271 um2). The tank leaves stand in one column on the tank's axis, the varactors at the top of the column where the inductor lands, the pair below them and the bank at the bottom. The tail unit is on the left and the bias dividers on the right, the bank's string above the VBV and VBB divider, and the supplies run in a strip along the bottom edge, where every other port is. TANKP and TANKN are met5 planes, 43.9 um wide, over each half of the column, with via4 down to each leaf's tank pads. The layout script computes their resistance from the drawn planes, 0.116 ohm a side from the pins to the far end of the column, and writes it to cells/tank_route.spice. The top level puts it in series with the inductor, because the extraction holds capacitance only.
 
 | cell | size (um) | matching | extracted devices | wiring (fF) |
 |---|---|---|---|---|
 | vco_pair | 38.8 x 14.2 | drains A B B A on one diffusion, the cell a half turn of itself with TANKP and TANKN exchanged, end dummies, guard ring | 50 | 107 |
 | vco_varactor | 57.7 x 75.8 | P and N halves and their coupling MIMs mirrored about the axis, every gate finger contacted at both ends | 198 | 390 |
-| vco_bank | 85.7 x 86.7 | three identical units, each symmetric about the axis, bit 1's two units either side of bit 0 | 68 | 307 |
+| vco_bank | 85.7 x 86.7 | three identical units, each symmetric about the axis, bit 1's two units either side of bit 0; each bit's control the mirror of the other's | 74 | 312 |
 | vco_tail | 123.0 x 152.3 | unit row dummy A A B A A B D B A A B A A dummy at a 2.5 um pitch (A the 2 mA device, B the 1 mA device, D the reference), all centroids on D; the kick compensator above the row; eleven identical MIM units | 100 | 1,352 |
-| vco_bias | 212.0 x 105.0 | 50 identical resistor units in one array with a dummy at each end, 15 identical MIM units | 67 | 1,327 |
-| vco_core | 436.8 x 200.7 | the above, one VSS that taps the substrate | 483 | 3,949 |
+| vco_bias | 276.0 x 204.2 | two arrays of 50 identical resistor units, each with a dummy at each end, one above the other; 36 identical MIM units (15 on VBV and VBB, 21 on VBOFF and VBON) | 140 | 3,201 |
+| vco_core | 500.8 x 214.2 | the above, one VSS that taps the substrate | 562 | 5,885 |
 
-Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about twelve times slower than the schematic, so `make merged` joins the fingers of each device back into one instance and keeps every capacitor (140 devices). Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
+Device counts and wiring capacitance are from Magic's extraction in the sign-off run named under Results. Magic extracts each finger as its own device, which simulates about twelve times slower than the schematic, so `make merged` joins the fingers of each device back into one instance. It also joins each run of identical resistor units in the two bias strings into one resistor between its taps, and moves the capacitance of the string's inner nets to the run's ends by their place along it, which took the tt tune run from 63.7 to 52.3 s of CPU with the same band edges and gain within 0.01 MHz. A run whose inner nets couple to the tank stays as drawn. The joined resistor lacks the contact heads of the inner units, so a string reads about 0.7% low in resistance, and the divider ratios are unchanged. Both netlists give the same band edges within 0.4 MHz. The merged varactor is one nf = 96 device, as in the schematic, whose shared body resistance gives a Q of about 16 in depletion where 96 separate fingers read 37 to 46, so the merged netlist is the more pessimistic of the two for swing. Magic also counts about 0.1 fF/um2 between the met3 and met4 plates of every MIM, which the MIM model already holds, so the extracted frequencies are likely to read a few megahertz low.
 
 ## Operation
 

@@ -62,6 +62,8 @@ At ff_cold the tail's noise through the swing at the depletion knee of the C-V s
 
 **Extracted core too slow to simulate.** Magic extracts every finger as its own device (477 instances against 42), and a tt tune run with two VTUNE points took 310 s of CPU against 25 s on the schematic. A script merges the fingers of each device back into one instance with every capacitor kept (`make merged`), and the same run takes 36 s. Both netlists give the same band edges within 0.4 MHz. The merged varactor keeps the schematic's single nf = 96 device, whose shared body resistance gives a Q of about 16 in depletion, where 96 separate fingers read 37 to 46, so the swing is the lower of the two (544.7 against 550.0 mV at tt, code 0).
 
+**Second string slowed every bench.** With the bank's own string and its 21 MIM units drawn, the tt tune run took 63.7 s of CPU against 50.7 s for the core before it, because every res_high_po unit brings an inner net, its contact head and two substrate capacitors into the matrix. `make merged` now joins each run of identical units between the taps into one resistor and moves the inner nets' capacitance to the run's ends, and the same run takes 52.3 s with the band edges and the gain within 0.01 MHz. Joining the bank's folded plate resistors as well first moved the top band edge by 1 MHz, because their inner nets couple to the tank and their capacitance then landed on the plates, so runs with an inner net coupled to the tank stay as drawn.
+
 **Extraction fed its own output.** With `extracted` set in vco_core's configuration, `signoff extract` returned the merged netlist of the previous run instead of Magic's. The configuration takes the path from a variable, and `make merged` clears it with `-D merged=`.
 
 **Bank plates without names.** The bank's units 1 and 2 are identical, so the extraction cannot tell their plates apart and gives them coordinate names, and probes of them in the oxide and power-up benches failed. Both benches probe unit 0's plates, which stand for all three units.
