@@ -7,11 +7,15 @@ A second pass over the plan later added one case (S1). The first circuit was the
 net and rerun (C1 to C4), and the plans for the drawn core and the model were worked through
 the same way (P1 to P5). The drawn core and the model were then read and rerun (D1), and the
 plan for more phase-noise margin and a CI that fits two cores was worked through (Q1 to Q5;
-Q4 concerns the whole macro drawn, which is not built yet). Each finding below is stated in
-our own words, with the test or run that now checks it. Figures are from ``make check`` in
-``.ci/run`` on a fresh clone of commit a9b6f19, whose
-whole-circuit benches simulate the extraction of the drawn vco_core with the buffer and the
-inductor on their schematics, except where the last column names another run or netlist.
+Q4 concerns the whole macro drawn, which is not built yet). The landed phase-noise work was
+then read and rerun, and the plan beyond the specification worked through; of what they found,
+the on bank switch's oxide (D3), the mode change while running (E2) and the band change while
+running (F2) are closed here, and E1, E3, D2 and F1, F3 to F5 belong to work not built yet.
+Each finding below is stated in our own words, with the test or run that now checks it.
+Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit a9b6f19, and those
+of D3, E2 and F2 from the same on commit 2bdb9b8, whose whole-circuit benches simulate the
+extraction of the drawn vco_core with the buffer and the inductor on their schematics, except
+where the last column names another run or netlist.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +282,47 @@ inductor on their schematics, except where the last column names another run or 
      - Fault ``tail_filter_drawn_short`` is caught by that row at -105.7 dBc/Hz, 3.3 dB past
        the margin. With the 20/2 unit that was tried and not kept it read -108.1 dBc/Hz
        (development run at ff_cold), only 0.9 dB past.
+   * - D3
+     - With both bits on at ff_hot an on bank switch saw 2.003 V from gate to plate, because
+       its gate sits at VDD and its plates sat at VSS, where the tank's common-mode ripple
+       pulled them below ground. The oxide bench ran only at code 0, where every switch is off.
+     - serious
+     - An on switch's plates sit at VBON, 2/50 of VDD, from the bank's own string (F2), at a
+       cost of about 6% of the bank's Q at code 3 (43.2 against 45.9 at ss_hot, bank bench on
+       vco_bank's extraction, the latter a development run of commit 6c875b5).
+     - Row ``switch_oxide`` (at most 1.98 V) now runs the oxide bench at code 0 with VTUNE 0
+       and VDD and at code 3 with VTUNE = VDD: 1.579 to 1.925 V, worst at ff_hot, met.
+   * - F2
+     - Every band code change moved the switch plates' charge, about 0.45 pC a plate, through
+       VBB, which sat one divider unit below VBV. On the extracted core at ff_cold a step from
+       code 2 to code 0 dipped VBB by over 0.2 V and held VBV tens of millivolts low, with the
+       frequency about 10 MHz off a microsecond later and recovering over the divider's 29 us.
+     - serious
+     - The plates take VBOFF (36/50 VDD, 22 pF) and VBON (2/50 VDD, 16.5 pF) from a second
+       50-unit string in vco_bias, so VBV and the buffer's VBB carry no switched charge. The
+       stage-3 pull-ups went to 8/0.15 um, because at 1.62 V and -40 C their source at VBOFF
+       left them barely above threshold. Standby grows by the string's 0.45 uA.
+     - Code-step bench at every corner (codes 2, 1, 0, 3 every 110 ns, high-current mode,
+       VTUNE 1.0 V). Row ``code_step_error`` (-1 to 1 MHz, 100 ns after each step, against a
+       run that holds the new code to the same time): -0.32 to -0.62 MHz, met. Rows
+       ``code_step_vbv`` (-2 to 2 mV): -1.14 to 1.30 mV, ``code_step_vbb`` (-5 to 5 mV):
+       -0.31 to 0.32 mV, ``code_step_swing`` (at least 300 mV): 349 mV at ss_hot, met.
+       ``standby_current``: 1.38 uA at ff_hot, met. ``powerup_settle``: 179 us, met, with
+       VBOFF and VBON in it.
+   * - E2
+     - A mode change while running steps the frequency by up to about 15 MHz, and when
+       ISS_1_EN rises the 1 mA branch draws its channel charge from the filter capacitor,
+       which the enable compensator does not return.
+     - major
+     - No second compensator was needed: the kick stays within 2.4% at every corner. The
+       README and the datasheet give the step and its settling and tell the synthesizer to set
+       the mode before it locks.
+     - Mode-step bench at every corner (ISS_1_EN rising from low-current and falling from
+       high-current mode at code 0, VTUNE 1.0 V). Rows ``mode_kick_rise`` and
+       ``mode_kick_fall`` (tail current 150 ns after the edge against the new mode's, -3 to
+       3%): 1.13 to 2.22% and -1.07 to -2.37%, met. The frequency steps by -13.8 MHz at
+       ff_cold and +8.8 MHz at ss_cold and is 1.5 MHz from its final value 150 ns after the
+       edge at ff_cold.
 
 The same pass also worked through the tail low-pass corner, the enable kick, ISS_1_EN
 toggling, the TAIL headroom at 1.62 V, the supply current, standby leakage, the steady-state

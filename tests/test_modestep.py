@@ -78,4 +78,4 @@ def test_missing_file_fails(tmp_path):
     write_table(os.path.join(tmp_path, "modestep_rise.dat"), ["time", "vdiff", "itail"],
                 [rise["time"], rise["vdiff"], rise["itail"]])
     with pytest.raises(MeasureError):
-        modestep.load_run(os.path.join(tmp_path, "modestep_fall.dat"))
+        modestep.load(str(tmp_path))

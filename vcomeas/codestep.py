@@ -1,10 +1,9 @@
 """Code-step figures: frequency error, bias steps and buffer swing after band code changes."""
 
-import argparse
 import os
 
 from . import osc
-from .wave import MeasureError, column, fail, read_plan, read_table, run_dir
+from .wave import MeasureError, column, print_figures, read_plan, read_table
 
 # codes after each step of the run, which starts at code 2
 CODES = (1, 0, 3)
@@ -82,18 +81,5 @@ def load(folder):
     return run, references, plan
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=None)
-    args = parser.parse_args(argv)
-    folder = args.folder or run_dir()
-    try:
-        values = figures(*load(folder))
-    except (MeasureError, KeyError) as error:
-        fail(error)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    print_figures(lambda folder: figures(*load(folder)), description=__doc__)

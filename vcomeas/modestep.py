@@ -1,11 +1,10 @@
 """Mode-step figures: tail current and frequency after ISS_1_EN changes while running."""
 
-import argparse
 import os
 
 from . import osc
-from .startup import mean_in
-from .wave import MeasureError, column, fail, read_plan, read_table, run_dir
+from .startup import load_run, mean_in
+from .wave import MeasureError, print_figures, read_plan
 
 
 def state(run, start, stop):
@@ -41,25 +40,11 @@ def figures(rise, fall, plan):
     }
 
 
-def load_run(path):
-    table = read_table(path)
-    return {name: column(table, name, path) for name in ("time", "vdiff", "itail")}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=None)
-    args = parser.parse_args(argv)
-    folder = args.folder or run_dir()
-    try:
-        plan = read_plan(os.path.join(folder, "modestep_plan.txt"))
-        values = figures(load_run(os.path.join(folder, "modestep_rise.dat")),
-                         load_run(os.path.join(folder, "modestep_fall.dat")), plan)
-    except (MeasureError, KeyError) as error:
-        fail(error)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+def load(folder):
+    plan = read_plan(os.path.join(folder, "modestep_plan.txt"))
+    return figures(load_run(os.path.join(folder, "modestep_rise.dat")),
+                   load_run(os.path.join(folder, "modestep_fall.dat")), plan)
 
 
 if __name__ == "__main__":
-    main()
+    print_figures(load, description=__doc__)

@@ -72,3 +72,19 @@ def fail(error):
     """Print why a figure is missing and exit non-zero, so the run fails."""
     print(f"measurement failed: {error}", file=sys.stderr)
     sys.exit(1)
+
+
+def print_figures(compute, argv=None, description=None):
+    """Command line of a bench's post script: compute(folder) gives the figures, which are
+    printed as name = value; a figure that can't be had fails the run."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=None)
+    args = parser.parse_args(argv)
+    try:
+        values = compute(args.folder or run_dir())
+    except (MeasureError, KeyError) as error:
+        fail(error)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

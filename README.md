@@ -4,7 +4,7 @@ cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the freque
 
 The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor, buffer and bank biases, which come from two always-on dividers. The bank's switches take their plate bias from a divider of their own, so a band change while the core runs leaves the varactor bias alone. The oscillator restarts within about 13 ns at the worst corner, on frequency.
 
-The phase noise at 1 MHz is estimated at -113.8 dBc/Hz at the worst corner (ff_cold) and -116.6 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with its sensitivity taken at every point of the tuning grid. Its oscillation frequency is within 0.58% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
+The phase noise at 1 MHz is estimated at -113.9 dBc/Hz at the worst corner (ff_cold) and -116.6 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with its sensitivity taken at every point of the tuning grid. Its oscillation frequency is within 0.57% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
 
 The core (pair, varactors, bank, tail unit and bias) is drawn as one cell, vco_core, by one klayout.db script, and every bench of the whole circuit simulates its extraction. The buffer and the inductor, which stay outside the drawn core, are simulated on their schematics. Every block is a hand-written SPICE subcircuit.
 
@@ -59,7 +59,11 @@ Device counts and wiring capacitance are from Magic's extraction in the sign-off
 
 ## Operation
 
-After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the dividers charge VBV, VBB, VBOFF and VBON and the filter charges the tail gate. The worst corner takes 188 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
+After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the dividers charge VBV, VBB, VBOFF and VBON and the filter charges the tail gate. The worst corner takes 179 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
+
+The band code may change while the core runs, on a channel hop or in a band search. Each bit that turns off lifts its switch plates from VBON to VBOFF, about 0.45 pC a plate, and each bit that turns on returns that charge to VBON. Both come from a string of their own with 22 and 16.5 pF, so VBV and the buffer's VBB carry none of it. With the code stepping 2, 1, 0, 3 in high-current mode at VTUNE 1.0 V, the frequency 100 ns after each step is within 0.62 MHz of a run that holds the new code (ss_passlow_cold_lowv, after the step to code 0), VBV moves by at most 1.3 mV and VBB by 0.3 mV (code-step bench, every corner). The remaining error is VBOFF's dip of about 80 mV, which recovers with a time constant of about 20 us. So a band search or a channel hop must wait at least 100 ns after changing the code. When both bits change at once the tank gains a quarter of its capacitance within a few ns, and the buffer swing dips to 349 mV for some tens of nanoseconds at ss_hot.
+
+ISS_1_EN may change while the core runs, but the frequency then steps by up to 13.8 MHz (ff_cold, code 0, VTUNE 1.0 V), and the tail current is within 2.4% of its new mode's value 150 ns after the edge in either direction (mode-step bench, every corner). It recovers through the tail filter over about 5 us, 1.5 MHz from the final frequency at 150 ns at ff_cold. The synthesizer should set the mode before its loop locks.
 
 The macro has no feedback amplifier and no self-biased block. The tail mirrors the external IREF, and the varactor, buffer and bank biases come from passive dividers, so there is no loop whose stability or bias start-up needs showing. The only start-up is the oscillator's own, which the startup row holds at every corner.
 
@@ -83,54 +87,60 @@ The macro has no feedback amplifier and no self-biased block. The tail mirrors t
 
 ## Results
 
-The figures below were made by `make check` in `.ci/run` on a fresh clone of commit a9b6f19, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup) simulates the extraction of the drawn vco_core, with its fingers merged, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 2bdb9b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup, codestep, modestep) simulates the extraction of the drawn vco_core, with its fingers merged and its bias strings joined, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
 | typical_coverage (%), extracted core | at least 100, at tt | 100 |  |  |  |  |  |  |
-| band_low (GHz), extracted core | at most 2.36 | 2.193 | 2.107 | 2.105 | 2.290 | 2.282 | 2.297 | 2.097 |
-| band_high (GHz), extracted core | at least 2.52 | 2.696 | 2.598 | 2.591 | 2.808 | 2.791 | 2.803 | 2.585 |
-| band_overlap (%), extracted core | at least 30 | 45.9 | 38.5 | 37.8 | 51.9 | 50.9 | 48.8 | 38.0 |
-| startup (ns), extracted core | at most 150 | 8.3 | 8.4 | 12.4 | 5.9 | 9.0 | 7.4 | 13.2 |
-| buffer_swing (mV), extracted core and buffer schematic | at least 300 | 498 | 513 | 422 | 487 | 445 | 436 | 431 |
-| phase_noise (dBc/Hz), model | at most -106 | -116.6 | -118.0 | -116.7 | -113.8 | -114.8 | -116.0 | -116.6 |
+| band_low (GHz), extracted core | at most 2.36 | 2.192 | 2.106 | 2.104 | 2.289 | 2.281 | 2.296 | 2.096 |
+| band_high (GHz), extracted core | at least 2.52 | 2.695 | 2.597 | 2.590 | 2.807 | 2.790 | 2.802 | 2.584 |
+| band_overlap (%), extracted core | at least 30 | 45.9 | 38.4 | 37.8 | 51.9 | 50.9 | 48.8 | 38.0 |
+| startup (ns), extracted core | at most 150 | 8.3 | 8.1 | 12.4 | 5.9 | 9.0 | 7.5 | 13.2 |
+| buffer_swing (mV), extracted core and buffer schematic | at least 300 | 497 | 512 | 420 | 487 | 444 | 435 | 429 |
+| phase_noise (dBc/Hz), model | at most -106 | -116.6 | -118.0 | -116.6 | -113.9 | -114.8 | -116.0 | -116.5 |
 | supply_current (mA), extracted core and buffer schematic | at most 12, at tt | 5.86 |  |  |  |  |  |  |
-| standby_current (uA), extracted core and buffer schematic | at most 2, at ff_hot |  |  |  |  | 0.88 |  |  |
-| varactor_oxide (V), extracted core | at most 1.98 | 1.694 | 1.543 | 1.539 | 1.848 | 1.846 | 1.564 | 1.548 |
+| standby_current (uA), extracted core and buffer schematic | at most 2, at ff_hot |  |  |  |  | 1.38 |  |  |
+| varactor_oxide (V), extracted core | at most 1.98 | 1.692 | 1.541 | 1.538 | 1.846 | 1.844 | 1.563 | 1.546 |
 | tail_filter (kHz), vco_tail schematic | at most 100 | 30.4 | 25.4 | 23.6 | 39.8 | 37.0 | 42.6 | 22.0 |
-| model_agreement (%), model | at most 1 | 0.47 | 0.57 | 0.54 | 0.37 | 0.34 | 0.57 | 0.34 |
+| model_agreement (%), model | at most 1 | 0.47 | 0.57 | 0.53 | 0.37 | 0.34 | 0.57 | 0.34 |
 | phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | -116.6 |  |  |  |  |  |  |
-| vco_gain (MHz/V), stretch, extracted core | at most 120 | 458 | 502 | 376 | 543 | 410 | 548 | 373 |
+| vco_gain (MHz/V), stretch, extracted core | at most 120 | 456 | 503 | 376 | 547 | 410 | 548 | 373 |
 
-The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 63 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 65 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv). The mismatch run's ten samples give an overlap of 45.87 to 45.96% at tt (band_overlap_mismatch).
+The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 64 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 64 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv). The mismatch run's ten samples give an overlap of 45.83 to 45.87% at tt (band_overlap_mismatch).
 
 The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row of the specification, the phase-noise stretch row included, is met.
 
-The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick line gives the low-current mode (row tail_kick) and the high-current mode (row tail_kick_high) at each corner. In the run above both modes were one row, and they became two rows afterwards, so that the low-current row reads the start-up row's own run.
+The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick line gives the low-current mode (row tail_kick) and the high-current mode (row tail_kick_high) at each corner. The code_step rows come from the code-step bench (codes 2, 1, 0, 3 every 110 ns at VTUNE 1.0 V in high-current mode), and the mode_kick rows from the mode-step bench (ISS_1_EN rising and falling at code 0, VTUNE 1.0 V), both under Operation.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
-| band_low_margin (GHz), extracted core | at most 2.34 |  | 2.107 | 2.105 | 2.290 | 2.282 | 2.297 |  |
-| band_high_margin (GHz), extracted core | at least 2.54 |  | 2.598 | 2.591 | 2.808 | 2.791 |  | 2.585 |
-| overlap_margin (%), extracted core | at least 35 at ss_cold |  | 38.5 |  |  |  |  |  |
+| band_low_margin (GHz), extracted core | at most 2.34 |  | 2.106 | 2.104 | 2.289 | 2.281 | 2.296 |  |
+| band_high_margin (GHz), extracted core | at least 2.54 |  | 2.597 | 2.590 | 2.807 | 2.790 |  | 2.584 |
+| overlap_margin (%), extracted core | at least 35 at ss_cold |  | 38.4 |  |  |  |  |  |
 | varactor_step_low (V), vco_varactor schematic | 10% point of the C-V step at least 0.3 | 0.447 | 0.330 | 0.330 | 0.574 | 0.561 | 0.335 | 0.353 |
 | varactor_step_high (V), vco_varactor schematic | 90% point at most 1.5 | 0.901 | 0.687 | 0.877 | 0.943 | 1.134 | 0.690 | 0.902 |
-| buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 422 |  | 445 |  |  |
-| tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.023 | 1.999 | 2.006 | 2.046 | 2.042 | 2.008 | 2.007 |
-| tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.014 | 2.997 | 2.978 | 3.045 | 3.042 | 2.990 | 2.986 |
-| tail_kick and tail_kick_high (%), extracted core | -3 to 3, low- and high-current mode, at 150 ns against the final tail current | -0.86, 1.73 | -0.32, 1.38 | -0.24, 1.11 | -1.48, 1.47 | -0.34, 1.11 | -0.59, 1.51 | -0.61, 1.15 |
-| switch_oxide (V), extracted core | at most 1.98 | 1.667 | 1.513 | 1.516 | 1.815 | 1.816 | 1.544 | 1.521 |
-| pair_oxide (V), extracted core | at most 1.98 | 1.053 | 1.072 | 1.046 | 1.056 | 1.064 | 1.091 | 1.002 |
-| powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 138 | 163 | 176 | 107 | 115 | 100 | 188 |
-| powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.332 | 1.206 | 1.199 | 1.465 | 1.465 | 1.199 | 1.199 |
-| phase_noise_margin (dBc/Hz), model | at most -109, every code and VTUNE point | -116.6 | -118.0 | -116.7 | -113.8 | -114.8 | -116.0 | -116.6 |
-| phase_noise_margin_ff_cold (dBc/Hz), model | at most -109, at ff_cold |  |  |  | -113.8 |  |  |  |
-| tail_sensitivity_knee (%), model and extracted core | at most 10, at ff_cold |  |  |  | 1.5 |  |  |  |
-| pair_small_drive (%), model bench on the extracted core | at most 1 | 0.079 | 0.080 | 0.080 | 0.078 | 0.079 | 0.079 | 0.079 |
+| buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 420 |  | 444 |  |  |
+| tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.023 | 2.002 | 2.010 | 2.042 | 2.039 | 2.012 | 2.006 |
+| tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.015 | 2.997 | 2.986 | 3.047 | 3.039 | 2.990 | 2.984 |
+| tail_kick and tail_kick_high (%), extracted core | -3 to 3, low- and high-current mode, at 150 ns against the final tail current | -1.12, 1.16 | -0.39, 1.26 | -0.35, 1.03 | -1.49, 1.30 | -0.82, 0.85 | -0.02, 1.08 | -0.54, 1.21 |
+| switch_oxide (V), extracted core | at most 1.98, codes 0 and 3 | 1.754 | 1.582 | 1.583 | 1.923 | 1.925 | 1.580 | 1.579 |
+| pair_oxide (V), extracted core | at most 1.98 | 1.052 | 1.071 | 1.046 | 1.055 | 1.064 | 1.090 | 1.001 |
+| powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 132 | 156 | 168 | 102 | 110 | 96 | 179 |
+| powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.338 | 1.227 | 1.234 | 1.465 | 1.465 | 1.199 | 1.240 |
+| code_step_error (MHz), extracted core | -1 to 1, 100 ns after each step | -0.48 | -0.59 | -0.56 | -0.32 | -0.52 | -0.62 | -0.43 |
+| code_step_vbv (mV), extracted core | -2 to 2 | 0.95 | 0.29 | 0.48 | 1.30 | -1.14 | -0.43 | 0.43 |
+| code_step_vbb (mV), extracted core | -5 to 5 | 0.26 | 0.23 | 0.12 | 0.28 | -0.31 | 0.32 | 0.12 |
+| code_step_swing (mV), extracted core and buffer schematic | at least 300 | 422 | 435 | 349 | 464 | 388 | 372 | 355 |
+| mode_kick_rise (%), extracted core | -3 to 3 | 1.95 | 1.84 | 1.13 | 2.22 | 1.81 | 2.16 | 1.53 |
+| mode_kick_fall (%), extracted core | -3 to 3 | -1.07 | -1.70 | -1.60 | -1.60 | -2.37 | -2.04 | -1.45 |
+| phase_noise_margin (dBc/Hz), model | at most -109, every code and VTUNE point | -116.6 | -118.0 | -116.6 | -113.9 | -114.8 | -116.0 | -116.5 |
+| phase_noise_margin_ff_cold (dBc/Hz), model | at most -109, at ff_cold |  |  |  | -113.9 |  |  |  |
+| tail_sensitivity_knee (%), model and extracted core | at most 10, at ff_cold |  |  |  | 1.4 |  |  |  |
+| pair_small_drive (%), model bench on the extracted core | at most 1 | 0.079 | 0.080 | 0.080 | 0.077 | 0.079 | 0.079 | 0.079 |
 
-All of these are met. Two design targets are not, and signoff/pending lists them with their best figures: phase_noise_target (at most -116 dBc/Hz at every corner) reads -118.0, -116.7, -116.0 and -116.6 dBc/Hz at ss_cold, ss_hot, ss_passlow_cold_lowv and ff_passhigh_hot_lowv but -116.6, -113.8 and -114.8 at tt, ff_cold and ff_hot, and phase_noise_typical_target (at most -118 dBc/Hz at tt) reads -116.6. Three attempts at them are recorded in Design failures (Phase-noise target).
+All of these are met. Two design targets are not, and signoff/pending lists them with their best figures: phase_noise_target (at most -116 dBc/Hz at every corner) reads -118.0, -116.6, -116.0 and -116.5 dBc/Hz at ss_cold, ss_hot, ss_passlow_cold_lowv and ff_passhigh_hot_lowv but -116.6, -113.9 and -114.8 at tt, ff_cold and ff_hot, and phase_noise_typical_target (at most -118 dBc/Hz at tt) reads -116.6. Three attempts at them are recorded in Design failures (Phase-noise target).
 
-Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 342 mV (ff_passhigh_hot_lowv, code 3) to 623 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 543 to 936 mV in high-current mode. The supply current is 4.83 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.31 MHz of the final frequency at every corner and in both modes.
+Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 340 mV (ff_passhigh_hot_lowv, code 3) to 622 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 539 to 934 mV in high-current mode. The supply current is 4.83 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.30 MHz of the final frequency at every corner and in both modes. The power-up bench gives VBOFF and VBON settled within 1% in at most 141 and 145 us, before VBV and VBB (179 us, ff_passhigh_hot_lowv).
 
 ### Drawn cells
 
@@ -142,10 +152,10 @@ Each drawn cell has a configuration of its own in signoff/, which runs Magic's a
 | vco_varactor | varactor_span, 0.2 to 1.6 V at 2.44 GHz with the bias (fF) | at least 190 | 217.8 | 220.6 | 208.7 |
 | vco_bank | bank_bit_ratio, bit 1 step over bit 0 step | 1.98 to 2.02 | 1.996 | 1.997 | 1.996 |
 | vco_tail | tail_filter (kHz) | at most 100 | 29.0 | 22.7 | 37.8 |
-| vco_bias | vbv_ratio and vbb_ratio | 0.735 to 0.745, 0.715 to 0.725 | 0.740, 0.720 | 0.740, 0.720 | 0.740, 0.720 |
-| vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.696, 2.185 | 2.590, 2.096 | 2.807, 2.285 |
+| vco_bias | vbv_ratio, vbb_ratio, vboff_ratio and vbon_ratio | 0.735 to 0.745, 0.715 to 0.725, 0.715 to 0.725, 0.035 to 0.045 | 0.740, 0.720, 0.720, 0.040 | 0.740, 0.720, 0.720, 0.040 | 0.740, 0.720, 0.720, 0.040 |
+| vco_core | core_top and core_bottom, band edges with the inductor and the buffer, low-current mode (GHz) | at least 2.52, at most 2.36 | 2.694, 2.184 | 2.589, 2.096 | 2.806, 2.284 |
 
-vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants two circuit slips. Tail filter resistors a tenth as long in vco_tail's schematic are caught by tail_filter (207 to 397 kHz). Tail filter resistors drawn and entered at a hundredth of their length, for which `make merged` draws and extracts the core again, lift the tail current noise that the model bench reads, and phase_noise_margin_ff_cold catches them at -105.7 dBc/Hz. That row holds the -109 dBc/Hz margin at ff_cold alone, where the tail's path through the swing is largest, so the fault reruns the model bench at one corner.
+vco_core's configuration also plants a layout slip, BAND0 and BAND1 labelled on each other's bank pins, which every leaf's LVS passes and the core's LVS catches. cievco24.toml plants two circuit slips. Tail filter resistors a tenth as long in vco_tail's schematic are caught by tail_filter (207 to 397 kHz). Tail filter resistors drawn and entered at a hundredth of their length, for which `make merged` draws and extracts the core again, lift the tail current noise that the model bench reads, and phase_noise_margin_ff_cold catches them at -105.6 dBc/Hz. That row holds the -109 dBc/Hz margin at ff_cold alone, where the tail's path through the swing is largest, so the fault reruns the model bench at one corner.
 
 ### Model
 
@@ -160,17 +170,17 @@ The model bench (`python3 -m vcomodel.bench`, bench `model` of cievco24.toml) ru
 
 The frequency is where the inductor with its series loss resonates with the sum of the blocks' effective capacitances, w^2 = 1/(LC) - (R/L)^2. The phase noise is Leeson's line, 4kTGF / (V0 4 pi C fm)^2, where F holds the pair's white noise at its zero crossings and the tail's near twice the carrier, plus every low-frequency source as frequency modulation, s^2 S / (2 fm^2), with s the frequency's sensitivity and S the source's .noise density at the offset. For the tail current, the pair's gate offset, VBOFF and VBB, s is taken at every grid point as df/dC times the blocks' own capacitance change with the source plus, for each block, its capacitance change with the swing (a central difference of the two drives) times the swing's change with the source. The swing's change comes from the segments at the three points, interpolated in VTUNE, and for VBOFF and VBB from the loss that each adds to the bank and to the buffer. It is taken at every grid point of every code in high-current mode, and the worst point gives the figure. The Datasheet explains the terms. These are the contributors at each corner's worst point (model, same run):
 
-| corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM | knee VTUNE (V): tail sensitivity, model and 150 uA step (MHz/mA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -116.6 | 0, 0.90 | -127.0 | -125.4 | -122.7 | -121.6 | -131.6 | -123.8 | -149.8 | 0.9: -16.7, -16.6 |
-| ss_cold | -118.0 | 0, 0.40 | -128.3 | -126.7 | -124.0 | -123.9 | -144.1 | -123.9 | -152.9 | 0.4: 12.6, 12.9 |
-| ss_hot | -116.7 | 3, 0.65 | -123.8 | -121.5 | -122.2 | -132.9 | -156.0 | -124.4 | -157.0 | 0.9: -8.6, -9.3 |
-| ff_cold | -113.8 | 0, 1.00 | -128.1 | -126.9 | -122.9 | -115.8 | -127.1 | -123.9 | -153.1 | 1.0: -28.3, -27.9 |
-| ff_hot | -114.8 | 0, 1.10 | -126.0 | -124.3 | -122.0 | -118.6 | -126.2 | -123.2 | -150.5 | 1.2: -24.3, -22.8 |
-| ss_passlow_cold_lowv | -116.0 | 0, 0.70 | -128.1 | -126.4 | -123.1 | -119.7 | -132.9 | -122.8 | -146.9 | 0.8: -19.6, -21.7 |
-| ff_passhigh_hot_lowv | -116.6 | 3, 0.70 | -123.5 | -121.5 | -121.8 | -137.8 | -143.3 | -124.6 | -159.4 | 0.9: -12.1, -11.9 |
+| corner | worst at 1 MHz (dBc/Hz) | code, VTUNE (V) | tank, thermal | pair, white | tail near 2f0 | tail, FM | pair flicker, FM | varactor gates, FM | VBB, FM | VBOFF, FM | knee VTUNE (V): tail sensitivity, model and 150 uA step (MHz/mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -116.6 | 0, 0.90 | -127.0 | -125.4 | -122.7 | -121.7 | -131.6 | -123.9 | -191.5 | -166.6 | 0.9: -16.5, -16.5 |
+| ss_cold | -118.0 | 0, 0.40 | -128.3 | -126.7 | -124.0 | -123.9 | -144.1 | -123.9 | -167.3 | -168.0 | 0.4: 12.6, 12.9 |
+| ss_hot | -116.6 | 3, 0.65 | -123.7 | -121.5 | -122.1 | -132.8 | -156.6 | -124.4 | -155.6 | none | 0.9: -8.5, -9.2 |
+| ff_cold | -113.9 | 0, 1.00 | -128.1 | -126.8 | -122.9 | -115.8 | -127.1 | -124.0 | -165.4 | -169.0 | 1.0: -28.2, -27.8 |
+| ff_hot | -114.8 | 0, 1.10 | -126.0 | -124.3 | -122.0 | -118.7 | -126.2 | -123.3 | -165.8 | -166.7 | 1.2: -24.2, -22.8 |
+| ss_passlow_cold_lowv | -116.0 | 0, 0.70 | -128.1 | -126.4 | -123.1 | -119.7 | -133.0 | -123.0 | -177.6 | -164.7 | 0.8: -19.5, -21.5 |
+| ff_passhigh_hot_lowv | -116.5 | 3, 0.70 | -123.4 | -121.4 | -121.7 | -137.6 | -143.3 | -124.6 | -158.1 | none | 0.9: -12.0, -11.8 |
 
-The tail's own current noise, as frequency modulation through the swing, leads at the fast corners, at the depletion knee of the C-V step in the highest band. Elsewhere the white terms, the tail's noise near twice the carrier and the pair's, lead with the varactor gates' 1.5 kohm resistors and the VBV divider. The last column checks the model's tail sensitivity against a whole circuit with the tail raised by 150 uA at code 0's grid point where the model's is largest: within 9.3% at every corner and 1.5% at ff_cold, where the row tail_sensitivity_knee holds it to 10%. The model's VBV sensitivity, from the varactor drive, is within 4.5% of the whole circuit's at every corner.
+The tail's own current noise, as frequency modulation through the swing, leads at the fast corners, at the depletion knee of the C-V step in the highest band. Elsewhere the white terms, the tail's noise near twice the carrier and the pair's, lead with the varactor gates' 1.5 kohm resistors and the VBV divider. The last column checks the model's tail sensitivity against a whole circuit with the tail raised by 150 uA at code 0's grid point where the model's is largest: within 9.6% at every corner and 1.4% at ff_cold, where the row tail_sensitivity_knee holds it to 10%. The model's VBV sensitivity, from the varactor drive, is within 2.7% of the whole circuit's at every corner. The two bias terms of the bank and the buffer are 40 dB and more below the rest, and where the worst point is at code 3 every bank switch is on, so VBOFF reaches no switch there and its term is none.
 
 ## Benches
 
@@ -209,22 +219,24 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-`.ci/run` on a fresh clone of commit a9b6f19, with an empty HOME on 8 cores, took 10 min 19 s of wall time and 3,024 s of CPU time (49 min 29 s user and 55 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. Every row keeps its corners.
+`.ci/run` on a fresh clone of commit 2bdb9b8, with an empty HOME on 8 cores, took 10 min 56 s of wall time and 3,169 s of CPU time (51 min 46 s user and 62 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 27 minutes on two cores. Every row keeps its corners.
 
-The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at one corner on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`), on the present design for tune, startup and model and on commit 5be0e24's design for the others, and the last column multiplies the two. The mismatch runs of the tune bench were not timed alone and are scaled from the full runs by their time points.
+The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, four such runs at a time) on commit 2bdb9b8's design for tune, oxide, codestep, modestep and model. For startup it is scaled from the tune run by time points, and the others are from commit 5be0e24's design. The last column multiplies the two.
 
 | bench or configuration | runs | time points a run | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|---|
-| tune, 0.05 V steps, both modes and typical_coverage | 15 | 132,080 | 55 | 825 |
-| tune, mismatch run, two VTUNE points | 10 | 44,080 | about 18 | 180 |
-| startup (startup and tail_kick rows, and tail_kick_high) | 21 in that run, 14 now | 26,048 | 11 | 231 (154 now) |
-| oxide | 7 | 60,048 | 29 | 204 |
-| powerup | 7 | 26,579 | 12 | 84 |
+| tune, 0.05 V steps, both modes and typical_coverage | 15 | 132,080 | 52 | 780 |
+| tune, mismatch run, two VTUNE points | 10 | 44,080 | about 17 | 170 |
+| startup (startup and tail_kick rows, and tail_kick_high) | 14 | 26,048 | about 10 | 146 |
+| oxide, codes 0 and 3 | 7 | 75,072 | 32 | 226 |
+| codestep, the stepped run and three held runs | 7 | 108,098 | 46 | 324 |
+| modestep, both edges | 7 | 42,052 | 20 | 143 |
+| powerup | 7 | 26,569 | 12 | 84 |
 | buffer, current, standby, tail, cv | 29 | 2,008 to 12,040 | 1 to 11 | 166 |
-| model, 46 ngspice runs a corner | 7 | about 367,000 | 142 (tt) to 148 (ff_cold) | 1,020 |
-| faults: the model at ff_cold after `make merged`, and the tail bench at seven corners | | | | 163 |
-| vco_pair, vco_varactor, vco_bank, vco_tail, vco_bias and vco_core configurations (DRC, LVS, extraction, own rows, layout fault) | 6 | | 6 to 69 | 123 |
+| model, 46 ngspice runs a corner | 7 | about 367,000 | 155 (tt) | 1,085 |
+| faults: the model at ff_cold after `make merged`, and the tail bench at seven corners | | | | about 165 |
+| vco_pair, vco_varactor, vco_bank, vco_tail, vco_bias and vco_core configurations (DRC, LVS, extraction, own rows, layout fault) | 6 | | 6 to 69 | about 130 |
 
-The estimate adds up to about 3,000 s, near the 3,024 s measured. One time point of the whole circuit costs about 0.42 ms of CPU on the merged extraction of vco_core (tt tune run), 0.32 ms on the schematic and 3.9 ms on Magic's netlist with every finger apart (tt, low-current mode, the tune bench with two VTUNE points, 80,080 points in 35.9, 25.2 and 310 s, `signoff sim signoff/cievco24.toml tune --corner tt --samples 0 --at vtune_points=2 --at iss1_en=0` on commit ab162a9).
+The estimate adds up to about 3,400 s, about 7% above the 3,169 s measured, because four development runs at a time each read a little slow. One time point of the whole circuit costs about 0.40 ms of CPU on the merged extraction of vco_core (tt tune run, 52.3 s). The bank's own string and its MIMs first took that run to 63.7 s, against 50.7 s for the core of commit 6c875b5, and joining the strings' units in the merged netlist took it back (Layout, above). The two new benches and the oxide bench's code 3 add about 540 s.
 
 Three changes took CI from about 127 CPU minutes (commit ab162a9) to 50. The model bench runs each operating point's perturbations as 12 ns segments of one transient after a 25 ns start-up instead of a 60 ns transient for every case, which took it from about 460 to 145 s a corner. Its planted fault is judged by a row at ff_cold alone, so it reruns one corner instead of seven. The 1.5 kohm gate resistors settle the varactor gates within 6 ns, so the tune staircase steps every 5 ns instead of 12 ns (55 against 132 s a run at tt, with the same band edges and the gain within 0.6%), and the varactor drives settle for 12 ns instead of 26 ns.
