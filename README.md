@@ -207,7 +207,7 @@ The oxide, powerup, codestep and modestep benches place the parts of cievco24 at
 
 `make typ` simulates the whole circuit at tt in both modes and prints frequency against VTUNE for each band code, with the swing and supply current at each point and the tail currents.
 
-`make layout` draws the five leaves and vco_core into build/gds/ with layout/vco_core.py, renders doc/vco_core.png and copies the tank route resistance to cells/tank_route.spice (both are written by the script, and the sign-off checks that the committed resistance is the one that the script gives). `make merged` draws the GDS, extracts vco_core through signoff and merges its fingers. `make extract` then runs each drawn cell's configuration.
+`make layout` draws the five leaves and vco_core into build/gds/ with layout/vco_core.py, renders doc/vco_core.png and copies the tank route resistance to cells/tank_route.spice (both are written by the script, and the sign-off checks that the committed resistance is the one that the script gives). `make merged` draws the GDS, extracts vco_core through signoff, merges its fingers and joins its bias strings. `make extract` then runs each drawn cell's configuration.
 
 `make model` runs the model bench at every corner outside the sign-off and prints, for each corner, the model's frequency against VTUNE for every code in both modes, its agreement with the transistors and the phase-noise contributors at the worst point. `make datasheet` writes doc/datasheet.md and its plots from the last `make check`, which leaves its runs in build/signoff/cievco24.
 
