@@ -55,6 +55,7 @@ destroy all
 * references: each code held from the operating point to the end of its window in the run
 * above, because the core drifts slowly after start-up (a few mV on VBV a microsecond) and
 * both runs then carry the same drift
+save tankp tankn vbb xcore.vbv
 let stops = vector(3)
 let stops[0] = t1 + wait + window/2
 let stops[1] = t2 + wait + window/2
