@@ -219,7 +219,7 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-`.ci/run` on a fresh clone of commit 2bdb9b8, with an empty HOME on 8 cores, took 10 min 56 s of wall time and 3,169 s of CPU time (51 min 46 s user and 62 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 27 minutes on two cores. Every row keeps its corners.
+`.ci/run` on a fresh clone of commit 2bdb9b8, with an empty HOME on 8 cores, took 10 min 56 s of wall time and 3,169 s of CPU time (51 min 46 s user and 62 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 27 minutes on two cores. The same run on commit f700b03, which changes only the documents, the datasheet generator and the post scripts' plumbing after it, gave the same verdicts in 10 min 44 s and 3,185 s (52 min 3 s user and 62 s system). Every row keeps its corners.
 
 The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, four such runs at a time) on commit 2bdb9b8's design for tune, oxide, codestep, modestep and model. For startup it is scaled from the tune run by time points, and the others are from commit 5be0e24's design. The last column multiplies the two.
 
