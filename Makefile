@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 TYP := build/typ/spec
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 
-.PHONY: typ corners crossings mc model datasheet layout gds merged extract test check clean
+.PHONY: typ corners crossings wakeup static mc model datasheet layout gds merged extract test check clean
 
 typ: merged
 	signoff sim $(CONFIG) tune current --corner tt --samples 0 -j $(JOBS) --out build/typ
@@ -17,7 +17,7 @@ typ: merged
 	@grep -h "_ma = " $(TYP)/current/tt/run.log
 
 corners: merged
-	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv powerup codestep modestep --samples 0 -j $(JOBS) --out build/corners
+	signoff sim $(CONFIG) tune startup buffer current standby oxide tail cv powerup codestep modestep wakeup --samples 0 -j $(JOBS) --out build/corners
 
 # The tune bench takes two VTUNE points here, and both benches run even if the first misses a row.
 crossings: merged
@@ -26,6 +26,29 @@ crossings: merged
 	signoff sim benches/crossings.toml startup buffer current standby oxide tail cv powerup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks; \
 	blocks=$$?; \
 	[ $$tune -eq 0 ] && [ $$blocks -eq 0 ]
+
+# The wake-up bench with each edge run carried on to 2 us, to show how the error decays.
+wakeup: merged
+	signoff sim $(CONFIG) wakeup --samples 0 --at late=1 -j $(JOBS) --out build/wakeup
+	$(PYTHON) -m vcomeas.wakeup --collect build/wakeup/spec/wakeup doc/wakeup_decay.csv
+
+# Static tuning curve: each run holds VTUNE at one point from the start, then steps it by 0.1 V
+# and measures again 30 ns later. --at would combine the vlo and vhi lists, so each point has a
+# call of its own. With two close VTUNE points the tune rows miss and signoff sim exits non-zero,
+# so its status is ignored, and vcomeas.static stops on any run that left no waveforms.
+STATIC_CORNERS := tt,ss_passlow_cold_lowv
+STATIC_VTUNE := 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
+
+static: merged
+	@rm -rf build/static && mkdir -p build/static
+	@for vlo in $(STATIC_VTUNE); do \
+	  vhi=$$(awk -v v=$$vlo 'BEGIN { printf "%.1f", v + 0.1 }'); \
+	  echo "== VTUNE held at $$vlo V, stepped to $$vhi V"; \
+	  signoff sim $(CONFIG) tune --corner $(STATIC_CORNERS) --samples 0 --at iss1_en=0,1 \
+	    --at vlo=$$vlo --at vhi=$$vhi --at vtune_points=2 -j $(JOBS) --out build/static/vtune_$$vlo \
+	    > build/static/vtune_$$vlo.log || true; \
+	done
+	$(PYTHON) -m vcomeas.static build/static doc/static_tuning.csv
 
 mc: merged
 	signoff sim $(CONFIG) tune --corner tt -j $(JOBS) --out build/mc

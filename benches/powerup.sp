@@ -1,13 +1,10 @@
 * cievco24 powerup: bias settling after VDD and IREF ramp up, and oxide stress on the way
 .include benches/cells.sp
 
-* ISS_EN rises at 250 us, later than the promised wait of 200 us, so a bias that
-* settles late still gives a figure.
-.param ramp=10u enable=250u run=40n
-.param tstop={enable + run}
+* The run ends at 250 us, so a bias that settles after the 200 us of the row still gives a
+* figure. The wake-up bench starts the oscillator after the power-up wait.
+.param ramp=10u enable=250u
 .csparam enable=enable
-.csparam run=run
-.csparam tstop=tstop
 
 * supply and reference ramp from 0
 * The op run takes the dc values, which are the settled state.
@@ -28,13 +25,10 @@ VVT vtune_drv 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 RVT vtune_drv vtune 100
 
 * ISS_EN low through the ramp and the wait
-VEN iss_en_drv 0 dc 0 pwl(0 0 {enable} 0 {enable + 100p} {vdd})
+VEN iss_en_drv 0 0
 REN iss_en_drv iss_en 200
 
 .include benches/macro.sp
-
-* start-up charge at the edge
-IKICK tankn tankp PWL(0 0 {enable + 10p} 0 {enable + 20p} 200u {enable + 40p} 200u {enable + 50p} 0)
 
 .control
 set num_threads=1
@@ -57,9 +51,8 @@ set gate_end = "$&gate_end"
 echo "settled: VBV $vbv_end V, VBB $vbb_end V, VBOFF $vboff_end V, VBON $vbon_end V, tail gate $gate_end V"
 destroy all
 
-* Steps of up to 10 ns while the oscillator is off. After ISS_EN rises the
-* truncation error control shortens them by itself.
-tran 1n $&tstop 0 10n
+* steps of up to 50 ns, with the oscillator off
+tran 1n $&enable 0 50n
 
 * settling to 1% of the settled value, from the start of the ramp
 let error_vbv = abs(v(xcore.vbv) - $vbv_end)
@@ -122,13 +115,5 @@ if vsw > vox
 end
 echo "vox_ramp_max_v = $&vox_ramp_max_v"
 
-* the oscillator starts
-* The steps here are coarse, so this swing reads about 2% high. It only shows the start.
-let tank = v(tankp) - v(tankn)
-let from = enable + run - 5n
-meas tran tank_hi max tank from=$&from to=$&tstop >> meas.log
-meas tran tank_lo min tank from=$&from to=$&tstop >> meas.log
-let tank_run_mv = 500*(tank_hi - tank_lo)
-echo "tank_run_mv = $&tank_run_mv"
 .endc
 .end

@@ -101,8 +101,9 @@ class Run:
     def printed(self, bench, corner, name):
         """A figure that a bench printed in its run log."""
         folder = os.path.join(self.folder, "spec", bench, corner)
-        # a deck prints its figures in run.log, and a post script in post.log
-        for log in ("run.log", "post.log"):
+        # a deck prints its figures in run.log, a post script in post.log and a command
+        # bench in command.log
+        for log in ("run.log", "post.log", "command.log"):
             path = os.path.join(folder, log)
             if not os.path.isfile(path):
                 continue
@@ -112,6 +113,21 @@ class Run:
                     if match:
                         return float(match.group(1))
         raise DatasheetError(f"{bench} printed no {name} at {corner}")
+
+
+def recorded(path):
+    """A table that a make target wrote into doc/, with the commit named in its first line."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file")
+    with open(path) as handle:
+        first = handle.readline()
+        match = re.search(r"on commit (\w+)", first)
+        if not match:
+            raise DatasheetError(f"{path}: the first line names no commit")
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return match.group(1), rows
 
 
 def commit(folder):
@@ -186,6 +202,42 @@ def noise_plot(run, worst, path):
     save(figure, axes, "L(f) (dBc/Hz)", path, panel=1, fontsize=5, loc="upper right")
 
 
+def static_plot(rows, path):
+    """Held frequency of every code, and the static slope against the in-loop gain, at the
+    corners of the static runs."""
+    corners = sorted({row["corner"] for row in rows}, key=lambda name: name != "tt")
+    figure, axes = plt.subplots(2, len(corners), figsize=(8, 5), sharex=True, dpi=80)
+    for column, corner in enumerate(corners):
+        top, bottom = axes[0][column], axes[1][column]
+        for mode, style in (("1", "-"), ("0", "--")):
+            for code, colour in zip("0123", COLOURS):
+                points = [row for row in rows if (row["corner"], row["mode"], row["code"])
+                          == (corner, mode, code)]
+                vtune = [float(row["vtune_v"]) for row in points]
+                top.plot(vtune, [float(row["f_held_ghz"]) for row in points], style + "o",
+                         color=colour, linewidth=1, markersize=2,
+                         label=f"code {code}" if mode == "1" else None)
+                if mode == "0":
+                    sloped = [row for row in points if row["static_slope_mhz_per_v"]]
+                    middle = [float(row["vtune_v"]) + 0.05 for row in sloped]
+                    bottom.plot(middle, [float(row["static_slope_mhz_per_v"]) for row in sloped],
+                                "-", color=colour, linewidth=1,
+                                label="static" if code == "0" else None)
+                    bottom.plot(middle, [float(row["inloop_gain_mhz_per_v"]) for row in sloped],
+                                ":", color=colour, linewidth=1.2,
+                                label="in-loop" if code == "0" else None)
+        top.axhspan(2.36, 2.52, color="0.9", zorder=0)
+        finish(top, f"{corner}, held points", "")
+        finish(bottom, f"{corner}, low-current mode", "VTUNE (V)")
+    axes[0][0].set_ylabel("frequency (GHz)", fontsize=8)
+    axes[1][0].set_ylabel("gain (MHz/V)", fontsize=8)
+    axes[0][0].legend(fontsize=6, loc="upper left")
+    axes[1][0].legend(fontsize=6, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def pushing(inputs, model, code):
     """At the peak-gain point in Hz/V: the direct paths from VDD, VBV's sensitivity, and VBV's
     share of VDD at low frequency and at 1 MHz."""
@@ -229,7 +281,7 @@ def write(run, folder, out):
     date = run.date.strftime("%Y-%m-%d")
     source = f"sign-off run of commit {revision} ({date})"
     figures = {"tuning": "datasheet_tuning.png", "gain": "datasheet_gain.png",
-               "noise": "datasheet_phase_noise.png"}
+               "noise": "datasheet_phase_noise.png", "static": "datasheet_static.png"}
     worst = max(CORNERS, key=lambda corner: run.models[corner]["model"]["pn_1mhz_dbc"])
     tuning_plot(run, os.path.join(out, figures["tuning"]))
     gain_plot(run, worst, os.path.join(out, figures["gain"]))
@@ -262,8 +314,8 @@ def write(run, folder, out):
               f"point added, at tt and at {worst}, where the phase noise is worst ({source}). "
               "The inversion-mode step packs each band's span into about 0.5 V of VTUNE, so the "
               "gain peaks near the step and falls to a few tens of MHz/V at the ends.", "",
-              "| corner | peak gain, model (MHz/V) | peak gain, tune bench on the extracted "
-              "core (MHz/V) |", "|---|---|---|"]
+              "| corner | peak gain, model (MHz/V) | peak gain, tune bench staircase on the "
+              "extracted core (MHz/V) |", "|---|---|---|"]
     for corner in CORNERS:
         model = run.models[corner]["model"]["curves"]
         peak = max(row["kvco"] for mode in model.values() for rows in mode.values()
@@ -271,7 +323,48 @@ def write(run, folder, out):
         bench = run.worst("vco_gain", corner, max)
         lines.append(f"| {corner} | {peak:.0f} | {bench:.0f} |")
     lines += ["", "Both columns take the worse of the two modes. The low-current mode's smaller swing "
-              "sharpens the varactor's step, so its peak gain is the larger.", ""]
+              "sharpens the varactor's step, so its peak gain is the larger. The model's curve is "
+              "static. The tune bench's figure is the slope of its staircase, swept as described "
+              "below.", ""]
+
+    static_commit, static_rows = recorded(os.path.join(out, "static_tuning.csv"))
+    static_plot(static_rows, os.path.join(out, figures["static"]))
+    static_source = f"`make static` on commit {static_commit}"
+    lines += ["## Static tuning and in-loop gain", "", "![static tuning](datasheet_static.png)", "",
+              "The tune bench steps VTUNE by 0.05 V every 5 ns. Each fast step moves charge "
+              "through the varactors' series capacitance into VBV's 22 pF, which recovers only "
+              "with the divider's 29 us, so VBV follows a few percent of every fast move and "
+              "the swept curve lags the static one where the gain is steep. The band edges are "
+              "unaffected, because the bottom is read at the settled start and the top on the "
+              "flat end. The static curve above is made of held points, each a run that holds "
+              "VTUNE from the start and reads the frequency after 25 ns. The in-loop gain is "
+              "read 30 ns after a fast 0.1 V step from each held point, because a synthesizer's "
+              "loop moves VTUNE faster than VBV recovers (above about 5 kHz). The static slope "
+              "is taken over the same 0.1 V. The lower panels give both slopes in low-current "
+              f"mode, where the gain peaks. Tune bench on the extracted core, {static_source}, "
+              "whose design is the one signed off here.", "",
+              "| corner | mode | static slope, peak (MHz/V) | in-loop gain, peak (MHz/V) "
+              "| in-loop against static at the steepest point | staircase peak, tune bench "
+              "(MHz/V) |", "|---|---|---|---|---|---|"]
+    for corner in sorted({row["corner"] for row in static_rows}, key=lambda name: name != "tt"):
+        for mode in ("0", "1"):
+            points = [row for row in static_rows if (row["corner"], row["mode"]) == (corner, mode)
+                      and row["static_slope_mhz_per_v"]]
+            if not points:
+                raise DatasheetError(f"no static slope at {corner}, iss1_en = {mode}")
+            steepest = max(points, key=lambda row: float(row["static_slope_mhz_per_v"]))
+            ratio = (float(steepest["inloop_gain_mhz_per_v"])
+                     / float(steepest["static_slope_mhz_per_v"]))
+            inloop = max(float(row["inloop_gain_mhz_per_v"]) for row in points)
+            swept = run.row("vco_gain", corner, f"iss1_en={mode}")
+            name = "high-current" if mode == "1" else "low-current"
+            lines.append(f"| {corner} | {name} | {float(steepest['static_slope_mhz_per_v']):.0f} "
+                         f"| {inloop:.0f} | {ratio:.2f} (code {steepest['code']}, "
+                         f"{float(steepest['vtune_v']) + 0.05:.2f} V) | {swept:.0f} |")
+    lines += ["", "VBV takes up about 8 to 10% of a fast step at low VTUNE, where the varactors "
+              "are in inversion, and about 1% in depletion, so the in-loop gain is 3 to 4% below "
+              "the static slope where the gain peaks. The staircase column is from the "
+              f"{source}.", ""]
 
     lines += ["## Phase noise", "", "![phase noise](datasheet_phase_noise.png)", ""]
     lines += NOISE_BASIS
@@ -363,12 +456,57 @@ def write(run, folder, out):
               "that of the other mode held from the start (positive is a sag). Code-step and "
               f"mode-step benches on the extracted core (transistors), {source}.", ""]
 
-    lines += ["## Power-up", ""]
+    lines += ["## Wake-up and power-up", ""]
     settle = max(run.row("powerup_settle", corner) for corner in CORNERS)
-    lines += [f"After VDD and IREF ramp up in 10 us, VBV, VBB, VBOFF, VBON and the tail gate settle within 1% "
-              f"in at most {settle:.0f} us over the corners (power-up bench on the extracted core, "
-              f"{source}). Hold ISS_EN low for "
-              "200 us after power-up. The bias then stays settled in standby.", ""]
+    lines += ["When ISS_EN rises, the buffer's input devices and the tail's switch draw charge from "
+              "VBB, VBV and the tail's filtered gate, which recover through their dividers and "
+              "the filter over microseconds. The oscillator is at full swing within nanoseconds, "
+              "but its frequency is off by up to about a megahertz at first. The wake-up bench "
+              "finds, at each corner in high-current mode and at code 0, the VTUNE where a tail "
+              "step moves the frequency most and where the gain peaks, runs the ISS_EN edge "
+              "there and at the point where a fit of both predicts the largest error, and reads "
+              "the frequency over 10 ns centred 150 ns after the edge against a run enabled from "
+              "its operating point to the same time.", "",
+              "| corner | wake-up error at 150 ns (MHz) | at VTUNE (V) | tail step's largest "
+              "effect (MHz/mA, at VTUNE) | tail sag at 150 ns (%) | power-up error at "
+              "300 us (MHz, at VTUNE) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        error = run.row("wakeup_error", corner)
+        where = run.printed("wakeup", corner, "wake_vtune_v")
+        sensitivity = run.printed("wakeup", corner, "tail_sens_mhz_per_ma")
+        tail_where = run.printed("wakeup", corner, "tail_point_vtune_v")
+        kick = run.row("tail_kick_high", corner)
+        powerup = run.row("powerup_frequency", corner)
+        powerup_where = run.printed("wakeup", corner, "powerup_vtune_v")
+        lines.append(f"| {corner} | {error:+.2f} | {where:.1f} | {sensitivity:+.1f} at "
+                     f"{tail_where:.1f} | {kick:+.2f} | {powerup:+.2f} at {powerup_where:.1f} |")
+    decay_commit, decay_rows = recorded(os.path.join(out, "wakeup_decay.csv"))
+    lines += ["", "A positive error is a frequency above the final one. Wake-up bench on the "
+              f"extracted core (transistors), {source}.", "",
+              "The error decays slowly, because VBV and VBB recover with their divider's time "
+              "constant of about 30 us. The same bench with each edge run carried on to 2 us "
+              f"(`make wakeup` on commit {decay_commit}) gives:", "",
+              "| corner | VTUNE (V) | 150 ns (MHz) | 0.5 us (MHz) | 1 us (MHz) | 2 us (MHz) |",
+              "|---|---|---|---|---|---|"]
+    for row in sorted(decay_rows, key=lambda row: CORNERS.index(row["corner"])):
+        lines.append(f"| {row['corner']} | {float(row['vtune_v']):.1f} | "
+                     f"{float(row['error_150ns_mhz']):+.2f} | {float(row['error_500ns_mhz']):+.2f} "
+                     f"| {float(row['error_1000ns_mhz']):+.2f} | "
+                     f"{float(row['error_2000ns_mhz']):+.2f} |")
+    worst_wake = max(abs(run.row("wakeup_error", corner)) for corner in CORNERS)
+    worst_powerup = max(abs(run.row("powerup_frequency", corner)) for corner in CORNERS)
+    lines += ["", f"So a band search or a lock that starts 150 ns after ISS_EN sees up to "
+              f"{worst_wake:.2f} MHz of offset that fades over tens of microseconds.", "",
+              "After VDD and IREF ramp up in 10 us, VBV, VBB, VBOFF, VBON and the tail gate "
+              f"settle within 1% in at most {settle:.0f} us over the corners (power-up bench). "
+              "Within 1% is not yet on frequency, because 1% of VBV is about 13 mV, or several "
+              "megahertz at the peak gain. Hold ISS_EN low for 300 us after power-up. The "
+              "wake-up bench ramps the supply in low-current mode at code 0's peak-gain VTUNE, "
+              "takes the bias that it leaves after 300 us as the starting point of an ISS_EN "
+              "edge, and compares the frequency 150 ns later with the same edge from settled "
+              f"bias: within {worst_powerup:.2f} MHz at every corner. Both benches on the "
+              f"extracted core (transistors), {source}. The bias then stays settled in standby.",
+              ""]
 
     lines += ["## VTUNE input", ""]
     caps = [run.models[corner]["inputs"]["vtune_capacitance"] * 1e12 for corner in CORNERS]
@@ -440,8 +578,9 @@ NOISE_BASIS = [
 
 LIMITS = [
     "## Basis of the figures", "",
-    "Every figure above comes from one sign-off run and says whether it is the model's or "
-    "the transistors' on the extracted core. The buffer and the inductor are schematics in "
+    "Every figure above comes from one sign-off run, except the static tuning and the "
+    "wake-up decay, which come from the make targets named beside them, and says whether it "
+    "is the model's or the transistors' on the extracted core. The buffer and the inductor are schematics in "
     "every run, and the inductor is a lumped model with a Q of 10. The extraction holds "
     "capacitance only, and the met5 tank routes' resistance is computed by the layout script. "
     "The model's phase noise is not checked against a periodic noise analysis, which this "

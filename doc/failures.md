@@ -16,7 +16,7 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 **Tuning window closed at the corner crossings.** The tune bench with two VTUNE points gave f_low = 2.348 GHz with slow transistors and low passives (-40 C, 1.62 V) and f_high = 2.540 GHz with fast transistors and high passives (105 C, 1.62 V), against the margin rows' 2.34 and 2.54 GHz. At the locked corners the shifts of the MIMs and the varactor partly cancel, and at these crossings they add up. The fixed MIM went from 14.5 to 14 um squares, and the bank unit (10.85 to 11.6 um) and the varactor (84 to 96 fingers, coupling MIMs 22.15 to 23.65 um) grew by 14% together to keep the overlap. The worst ends became 2.318 and 2.584 GHz on the schematic, and both crossings are corners of the sign-off.
 
-**Bias slower to settle than estimated.** A development run of the powerup bench with ISS_EN at 100 us found VBV still 38 mV (2.8%) from its settled value at tt. The estimate of about 18 us counted only the 22 pF on VBV, but VBB's decoupling and the varactor coupling and bank MIMs behind both nodes charge through the same divider, so the time constant is 29 us. ISS_EN in the bench now rises at 250 us, and the promised wait is 200 us against a worst settling time of 179 us on the schematic and 188 us on the extracted core (both at a crossing).
+**Bias slower to settle than estimated.** A development run of the powerup bench with ISS_EN at 100 us found VBV still 38 mV (2.8%) from its settled value at tt. The estimate of about 18 us counted only the 22 pF on VBV, but VBB's decoupling and the varactor coupling and bank MIMs behind both nodes charge through the same divider, so the time constant is 29 us. ISS_EN in the bench now rises at 250 us, and the wait was set to 200 us against a worst settling time of 179 us on the schematic and 188 us on the extracted core (both at a crossing). The wait is now set by frequency (Power-up wait short by frequency, below).
 
 **Buffer swing short at a crossing.** On the extracted core the buffer gave 351 mV with slow transistors and low passives at 105 C and 1.62 V, against the 360 mV margin, because low passives take about 7% off its res_high_po loads. The loads went from 195 to 217 ohm, which gives 370 mV there.
 
@@ -45,6 +45,20 @@ At ff_cold the tail's noise through the swing at the depletion knee of the C-V s
 **Reservoirs too small for the step charge.** Each switch node moves about 0.45 pC between VBOFF and VBON, so bit 1 takes 1.8 pC and a step from code 0 to code 3 puts 2.7 pC into VBON at once. With 5.5 pF on each tap, the code-step bench read -1.5 MHz 100 ns after the step to code 0 at ff_cold, and with 16.5 pF on VBOFF but 5.5 pF on VBON it read +0.85 MHz after the step to code 3, because VBON's jump held the on switches' plates several hundred millivolts high. VBOFF now has 22 pF and VBON 16.5 pF, and the same bench reads -0.36 and +0.33 MHz there (development runs on the extracted core with the bias entered by hand).
 
 **Plates slow to rise at ss_cold.** At 1.62 V and -40 C the stage-3 pull-up (1/0.15 um) has its source at VBOFF, about 1.17 V, and its body at VDD, so it sat barely above threshold. After a bit turned off, its plates took about 300 ns to reach VBOFF, and their troughs dipped below VSS on the way and opened the off switch a little. The code-step bench read about -3 MHz 100 ns after the steps to codes 1 and 0 at ss_cold and ss_passlow_cold_lowv (20 ps steps). At 8/0.15 it reads -0.68 MHz there (10 ps), within 0.1 MHz of a low-threshold 4/0.35 device that was tried, so the kit's standard device was kept.
+
+**Power-up wait short by frequency.** Settling within 1% does not put the oscillator on frequency, because 1% of VBV is about 13 mV and the static gain peaks near 560 MHz/V. A development run of the wake-up bench with ISS_EN at 200 us after the supply ramp read +2.24 MHz at ff_passhigh_hot_lowv (low-current mode, code 0, VTUNE 0.7 V), with VBV and VBB still 7.4 mV low, where the resistors are high and hot. The wait is now 300 us, and the same run gives +0.19 MHz there and at most 0.11 MHz elsewhere (row powerup_frequency). A faster divider would have cost about 0.5 uA of standby at ff_hot, against 0.62 uA of room under the 2 uA limit.
+
+**VCO gain past the stretch row.** The stretch row allows at most 120 MHz/V in any sub-band. The gain peaks in low-current mode at ss_passlow_cold_lowv, where the tune bench on the extracted core gives 547.7 MHz/V at code 0 near VTUNE 0.575 V, with 80% of that band's 236 MHz span between 0.36 and 0.79 V. Three attempts were made, each a development run of the tune bench at that corner (`signoff sim signoff/cievco24.toml tune --corner ss_passlow_cold_lowv --samples 0 --at iss1_en=0`, with `--schematic` where the table says so):
+
+| attempt | netlist | peak gain (MHz/V) | f_low (GHz) | f_high (GHz) | smallest overlap (%) |
+|---|---|---|---|---|---|
+| present design, VBV at 37/50 of VDD | extracted core | 547.7 | 2.287 | 2.802 | 49.1 |
+| present design | schematic | 663.2 | 2.453 | 3.124 | 49.2 |
+| VBV at 40/50 of VDD | extracted core, bias entered by hand in the merged netlist | 547.9 | 2.284 | 2.804 | 50.8 |
+| VBV at 40/50 of VDD | schematic | 659.0 | 2.450 | 3.126 | 51.1 |
+| varactor halved (48 fingers, one coupling MIM a side), bank unit 13.2 um, fixed MIM 13.1 um | schematic | 312.1 | 2.457 | 3.119 | -42.8 |
+
+VBV at 40/50 of VDD is the highest tap that the varactor oxide allows. With it the oxide bench on the extracted core gives 1.966 V at ff_cold and at most 1.962 V at the crossings with a 1.98 V supply, and 41/50 gives 2.006 V. The higher bias moves the step about 0.1 V up in VTUNE but keeps its slope, so the peak gain stays within 1%. Halving the varactor halves the span and the peak gain, and the larger bank unit that keeps the band edges then leaves gaps of about 40 MHz between the sub-bands. With this varactor each band spans 160 to 236 MHz on the extracted core, which is 115 to 169 MHz/V even if spread evenly over the 1.4 V of VTUNE, and the inversion-mode step puts about 80% of it into some 0.43 V, so the peak is 2.3 to 2.6 times the band's span per volt. 120 MHz/V would allow about 52 MHz a band, and the window at this corner would then need about 14 sub-bands with 30% overlap instead of four. The row stays pending with the present design's 548 MHz/V.
 
 ## Layout
 
@@ -93,6 +107,8 @@ At ff_cold the tail's noise through the swing at the depletion knee of the C-V s
 **Code-step bench at 20 ps.** At 20 ps steps the code-step bench read 0.3 MHz from a run at 5 ps with reltol 1e-5 (ff_cold, after the step to code 3), and at 10 ps within 0.14 MHz. It runs at 10 ps. The mode-step bench read the high-current tail current 2.4% low at 20 ps and runs at 10 ps too.
 
 **Mode step read before the tail settled.** With the ISS_1_EN edge at 30 ns and the reference current taken over 20 to 30 ns, the high-current tail current at ss_hot read 2.962 mA against 2.987 mA with the edge at 50 ns, because the oscillation was still building. The edge is at 50 ns, and the reference window is 30 to 50 ns.
+
+**Wake-up read at the tail's point only.** The first wake-up bench ran the ISS_EN edge where a tail step moves the frequency most (ff_cold, code 0, VTUNE 1.1 V) and at the gain peak (0.8 V), and read +0.97 and +0.75 MHz. A development run at 1.0 V read +1.13 MHz, because the bias nets' kick, which acts through the gain, adds to the tail's there. The bench now fits both kicks to the first two points and runs the grid point that the fit predicts as well.
 
 ## Model
 
