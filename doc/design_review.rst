@@ -9,11 +9,13 @@ the same way (P1 to P5). The drawn core and the model were then read and rerun (
 plan for more phase-noise margin and a CI that fits two cores was worked through (Q1 to Q5;
 Q4 concerns the whole macro drawn, which is not built yet). The landed phase-noise work was
 then read and rerun, and the plan beyond the specification worked through; of what they found,
-the on bank switch's oxide (D3), the mode change while running (E2) and the band change while
-running (F2) are closed here, and E1, E3, D2 and F1, F3 to F5 belong to work not built yet.
+the on bank switch's oxide (D3), the mode change while running (E2), the band change while
+running (F2), the wake-up frequency (D2), the swept tuning curve (E1) and the crossings (E3)
+are closed here, and F1, F3 to F5 belong to work not built yet.
 Each finding below is stated in our own words, with the test or run that now checks it.
 Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit a9b6f19, and those
-of D3, E2 and F2 from the same on commit 2bdb9b8, whose whole-circuit benches simulate the
+of D3, E2 and F2 from the same on commit 2bdb9b8 and of D2 on commit 31cb64d, whose
+whole-circuit benches simulate the
 extraction of the drawn vco_core with the buffer and the inductor on their schematics, except
 where the last column names another run or netlist.
 
@@ -323,6 +325,50 @@ where the last column names another run or netlist.
        3%): 1.13 to 2.22% and -1.07 to -2.37%, met. The frequency steps by -13.8 MHz at
        ff_cold and +8.8 MHz at ss_cold and is 1.5 MHz from its final value 150 ns after the
        edge at ff_cold.
+   * - D2
+     - "Starts on frequency" was shown only at code 3, VTUNE 0.2 V, low-current mode, where the
+       tail moves the frequency least. Near code 0's knee in high-current mode the enable kick
+       leaves about a megahertz at 150 ns, and after the 200 us power-up wait VBV was within
+       1%, which at the peak gain is several megahertz.
+     - major
+     - The README and the datasheet state the wake-up error and its decay instead of "on
+       frequency". The power-up wait is 300 us, set by the frequency that the bias still moves.
+       The design is unchanged.
+     - Wake-up bench at every corner. It scans code 0 in high-current mode on a 0.1 V grid
+       with the tail raised by 150 uA, runs the ISS_EN edge where the tail moves the frequency
+       most and at its neighbour towards the gain peak, fits both kicks and runs the point that
+       the fit predicts. Row ``wakeup_error`` (-1.5 to 1.5 MHz at 150 ns, against a run enabled
+       from its operating point): 0.36 to 1.13 MHz, worst at ff_cold, VTUNE 1.0 V, met. Row
+       ``tail_kick_high`` now reads that bench: 1.00 to 1.97%, met. ``make wakeup`` carries the
+       edges on to 2 us: the error falls only to 0.94 MHz at ff_cold, because VBV and VBB
+       recover with about 30 us. Row ``powerup_frequency`` (-1 to 1 MHz, ISS_EN 300 us after the
+       supply ramp, low-current mode at the gain peak, against the same edge from settled
+       bias): at most 0.19 MHz at ff_passhigh_hot_lowv, met. At 200 us the same run read
+       2.24 MHz there (development run).
+   * - E1
+     - The tune staircase is not the static tuning curve, because VBV follows part of every
+       fast VTUNE move through the varactors' series capacitance and recovers with the
+       divider's 29 us.
+     - major
+     - The README and the datasheet call the staircase's curves swept and give the static
+       curve from held points with the in-loop gain beside its slope. The model is compared
+       with held points only, as it was.
+     - ``make static`` on commit 8002c3e's design, which is the present one: held points every 0.1 V at tt and ss_passlow_cold_lowv in both modes,
+       with the in-loop gain read 30 ns after a fast 0.1 V step. The static slope peaks at
+       557 MHz/V (ss_passlow_cold_lowv, low-current mode, code 0, 0.5 to 0.6 V) and the in-loop
+       gain at 537 MHz/V. VBV takes up 8 to 10% of a step in inversion and about 1% in
+       depletion, so the in-loop gain is 3 to 4% below the static slope where it peaks, not the
+       7% that the plan estimated. The staircase's 548 MHz/V there lies between the two.
+   * - E3
+     - The Corner crossings document came from the design before the 10/1 tail unit, the
+       1.5 kohm gate resistors and the bank's own bias.
+     - major
+     - None was needed.
+     - ``make crossings`` on commit 8002c3e's design: every row met at all eleven crossings,
+       the VCO-gain stretch row apart. Closest are band_low_margin (2.297 GHz at
+       sf_passlow_cold_lowv), band_high_margin (2.580 GHz at fs_passhigh_hot_lowv),
+       overlap_margin (36.9%) and varactor_step_low (0.319 V at fs_passhigh_hot_lowv). The
+       document is renewed from that run.
 
 The same pass also worked through the tail low-pass corner, the enable kick, ISS_1_EN
 toggling, the TAIL headroom at 1.62 V, the supply current, standby leakage, the steady-state

@@ -7,6 +7,7 @@ import os
 import sys
 
 from vcomodel import spice
+from vcomodel.decks import SETUP
 
 from . import osc
 from .wave import MeasureError
@@ -105,11 +106,7 @@ def deck(env, root, title, mode, sources, stop, step=FINE, initial=None):
 {sources.replace('{root}', root)}.include {root}/benches/macro.sp
 {ic}
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-save tankp tankn @l.xind.lp[i] @l.xind.ln[i] {' '.join(PROBES.values())}
+{SETUP}save tankp tankn @l.xind.lp[i] @l.xind.ln[i] {' '.join(PROBES.values())}
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let vdiff = v(tankp) - v(tankn)
 let itail = -(@l.xind.lp[i] + @l.xind.ln[i])

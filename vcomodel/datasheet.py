@@ -336,8 +336,9 @@ def write(run, folder, out):
               "with the divider's 29 us, so VBV follows a few percent of every fast move and "
               "the swept curve lags the static one where the gain is steep. The band edges are "
               "unaffected, because the bottom is read at the settled start and the top on the "
-              "flat end. The static curve above is made of held points, each a run that holds "
-              "VTUNE from the start and reads the frequency after 25 ns. The in-loop gain is "
+              "flat end. The upper panels give the static curves from held points, solid in "
+              "high-current and dashed in low-current mode, each point a run that holds VTUNE "
+              "from the start and reads the frequency after 25 ns. The in-loop gain is "
               "read 30 ns after a fast 0.1 V step from each held point, because a synthesizer's "
               "loop moves VTUNE faster than VBV recovers (above about 5 kHz). The static slope "
               "is taken over the same 0.1 V. The lower panels give both slopes in low-current "
@@ -458,15 +459,16 @@ def write(run, folder, out):
 
     lines += ["## Wake-up and power-up", ""]
     settle = max(run.row("powerup_settle", corner) for corner in CORNERS)
-    lines += ["When ISS_EN rises, the buffer's input devices and the tail's switch draw charge from "
-              "VBB, VBV and the tail's filtered gate, which recover through their dividers and "
-              "the filter over microseconds. The oscillator is at full swing within nanoseconds, "
+    lines += ["When ISS_EN rises, the edge pulls VBB, the tail's filtered gate and VBV down by a few "
+              "millivolts (about 3.3, 2.4 and 0.8 mV at ff_cold 150 ns after the edge), and they "
+              "recover through their dividers and the filter over microseconds. The oscillator is at full swing within nanoseconds, "
               "but its frequency is off by up to about a megahertz at first. The wake-up bench "
-              "finds, at each corner in high-current mode and at code 0, the VTUNE where a tail "
-              "step moves the frequency most and where the gain peaks, runs the ISS_EN edge "
-              "there and at the point where a fit of both predicts the largest error, and reads "
+              "scans code 0 at each corner in high-current mode for the VTUNE where a tail step "
+              "moves the frequency most, runs the ISS_EN edge there and at the next grid point "
+              "towards the gain peak, fits the tail's and the bias nets' kicks to both and runs "
+              "the point where the fit predicts the largest error as well. It reads "
               "the frequency over 10 ns centred 150 ns after the edge against a run enabled from "
-              "its operating point to the same time.", "",
+              "its operating point to the same time, and the table gives the worst point.", "",
               "| corner | wake-up error at 150 ns (MHz) | at VTUNE (V) | tail step's largest "
               "effect (MHz/mA, at VTUNE) | tail sag at 150 ns (%) | power-up error at "
               "300 us (MHz, at VTUNE) |", "|---|---|---|---|---|---|"]
@@ -479,9 +481,10 @@ def write(run, folder, out):
         powerup = run.row("powerup_frequency", corner)
         powerup_where = run.printed("wakeup", corner, "powerup_vtune_v")
         lines.append(f"| {corner} | {error:+.2f} | {where:.1f} | {sensitivity:+.1f} at "
-                     f"{tail_where:.1f} | {kick:+.2f} | {powerup:+.2f} at {powerup_where:.1f} |")
+                     f"{tail_where:.1f} | {kick:+.2f} | {powerup:+.3f} at {powerup_where:.1f} |")
     decay_commit, decay_rows = recorded(os.path.join(out, "wakeup_decay.csv"))
-    lines += ["", "A positive error is a frequency above the final one. Wake-up bench on the "
+    lines += ["", "A positive error is a frequency above that of the run enabled from its operating "
+              "point. Wake-up bench on the "
               f"extracted core (transistors), {source}.", "",
               "The error decays slowly, because VBV and VBB recover with their divider's time "
               "constant of about 30 us. The same bench with each edge run carried on to 2 us "

@@ -2,7 +2,7 @@
 
 cievco24 is a 2.4 GHz LC voltage-controlled oscillator hard macro for the frequency synthesizer of a Bluetooth Low Energy microcontroller, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). An all-NMOS cross-coupled pair drives a tank made of a 3 nH centre-tapped inductor, two AC-coupled inversion-mode varactors, a fixed MIM and a 2-bit switched MIM bank that gives four overlapping sub-bands. A CML buffer drives the divide-by-two stage that follows.
 
-The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor, buffer and bank biases, which come from two always-on dividers. The bank's switches take their plate bias from a divider of their own, so a band change while the core runs leaves the varactor bias alone. The oscillator restarts within about 13 ns at the worst corner, on frequency.
+The tail current comes from a low-noise tail unit. The reference current IREF (250 uA) flows into a diode-connected unit, and its gate voltage reaches the 2 mA and 1 mA tail devices through a 251 kohm res_high_po and 20 pF MIM low-pass (23 to 44 kHz over corners), which filters the reference and mirror noise before it reaches the tank. ISS_EN switches a wide NMOS in series with the tail's source, so the filtered gate stays settled in standby, and so do the varactor, buffer and bank biases, which come from two always-on dividers. The bank's switches take their plate bias from a divider of their own, so a band change while the core runs leaves the varactor bias alone. The oscillator restarts within about 13 ns at the worst corner, and 150 ns after ISS_EN its frequency is within 1.13 MHz of its final value (Operation).
 
 The phase noise at 1 MHz is estimated at -113.9 dBc/Hz at the worst corner (ff_cold) and -116.6 dBc/Hz at tt, in high-current mode, against the specification's -106 and -114 dBc/Hz. It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A Python model (vcomodel/) takes the tank from block simulations on the extracted core at each corner, sets Leeson's thermal line with a noise factor that holds white noise only, and adds every low-frequency source as frequency modulation, with its sensitivity taken at every point of the tuning grid. Its oscillation frequency is within 0.57% of the transistors at every code and corner. The [Datasheet](doc/datasheet.md) gives its curves and contributors.
 
@@ -59,7 +59,11 @@ Device counts and wiring capacitance are from Magic's extraction in the sign-off
 
 ## Operation
 
-After VDD and IREF come up, ISS_EN must stay low for at least 200 us, while the dividers charge VBV, VBB, VBOFF and VBON and the filter charges the tail gate. The worst corner takes 179 us to settle within 1% (power-up bench). From then on the bias stays settled in standby, and the oscillator starts within about 13 ns of ISS_EN rising, on frequency.
+After VDD and IREF come up, ISS_EN must stay low for at least 300 us, while the dividers charge VBV, VBB, VBOFF and VBON and the filter charges the tail gate. The worst corner takes 179 us to settle within 1% (power-up bench), but 1% of VBV is about 13 mV, several megahertz at the peak gain, so the wait is set by frequency instead. The wake-up bench ramps the supply in low-current mode at code 0's peak-gain VTUNE, starts an ISS_EN edge from the bias left after 300 us, and reads the frequency 150 ns later within 0.19 MHz of the same edge from settled bias at every corner (ff_passhigh_hot_lowv, where the divider is slowest). A development run with ISS_EN at 200 us read 2.24 MHz there. From then on the bias stays settled in standby.
+
+When ISS_EN rises, the oscillator is at full swing within about 13 ns, but it is not yet on frequency. The edge pulls VBB, the tail's filtered gate and VBV down by a few millivolts (about 3.3, 2.4 and 0.8 mV at ff_cold 150 ns later), and they recover through the dividers and the filter. At code 0 in high-current mode, where the tail and VTUNE move the frequency most, the frequency 150 ns after the edge is up to 1.13 MHz above that of a run enabled from its operating point (ff_cold, VTUNE 1.0 V, wake-up bench). Because VBV and VBB recover with about 30 us, the error is still 0.94 MHz after 2 us (`make wakeup`). A band search or a lock that starts after the wake-up therefore sees an offset of about a megahertz that fades over tens of microseconds, a small part of the search's guard.
+
+The tuning curves that the tune bench and `make typ` print are swept. VTUNE steps by 0.05 V every 5 ns, and each fast step moves charge through the varactors' series capacitance into VBV's 22 pF, so VBV follows a few percent of the move and recovers only with its divider's 29 us. The static curve comes from held points (`make static`, doc/static_tuning.csv, on commit 8002c3e's design, which is the present one). Its slope peaks at 557 MHz/V at ss_passlow_cold_lowv in low-current mode, and the gain that a loop sees, read 30 ns after a fast 0.1 V step from a held point, is 537 MHz/V there. So the in-loop gain is 3 to 4% below the static slope where it peaks, and the staircase reads 548 MHz/V. The band edges are the same either way, because the bottom is read at the settled start and the top on the flat end. The [Datasheet](doc/datasheet.md) plots the static curves and both slopes.
 
 The band code may change while the core runs, on a channel hop or in a band search. Each bit that turns off lifts its switch plates from VBON to VBOFF, about 0.45 pC a plate, and each bit that turns on returns that charge to VBON. Both come from a string of their own with 22 and 16.5 pF, so VBV and the buffer's VBB carry none of it. With the code stepping 2, 1, 0, 3 in high-current mode at VTUNE 1.0 V, the frequency 100 ns after each step is within 0.62 MHz of a run that holds the new code (ss_passlow_cold_lowv, after the step to code 0), VBV moves by at most 1.3 mV and VBB by 0.3 mV (code-step bench, every corner). The remaining error is VBOFF's dip of about 80 mV, which recovers with a time constant of about 20 us. So a band search or a channel hop must wait at least 100 ns after changing the code. When both bits change at once the tank gains a quarter of its capacitance within a few ns, and the buffer swing dips to 349 mV for some tens of nanoseconds at ss_hot.
 
@@ -87,7 +91,7 @@ The macro has no feedback amplifier and no self-biased block. The tail mirrors t
 
 ## Results
 
-The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 2bdb9b8, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup, codestep, modestep) simulates the extraction of the drawn vco_core, with its fingers merged and its bias strings joined, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
+The figures below were made by `make check` in `.ci/run` on a fresh clone of commit 31cb64d, whose design is the one described here. Every whole-circuit bench (tune, startup, buffer, current, standby, oxide, powerup, codestep, modestep, wakeup) simulates the extraction of the drawn vco_core, with its fingers merged and its bias strings joined, and the schematics of vco_buffer and tank_inductor. The tail and cv benches take vco_tail and vco_varactor alone on their schematics, and each drawn cell's own row runs on its extraction (Drawn cells, below). The model rows come from the model bench, which simulates its blocks and the whole circuit on the same netlists (Model, below). Tune rows give the worse of the two modes at each corner, and a row with a single corner in its limit runs at that corner only. The last two columns are the crossings of process, passives, supply and temperature that once closed the tuning window, and the Corner crossings document gives the others.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
@@ -104,13 +108,13 @@ The figures below were made by `make check` in `.ci/run` on a fresh clone of com
 | tail_filter (kHz), vco_tail schematic | at most 100 | 30.4 | 25.4 | 23.6 | 39.8 | 37.0 | 42.6 | 22.0 |
 | model_agreement (%), model | at most 1 | 0.47 | 0.57 | 0.53 | 0.37 | 0.34 | 0.57 | 0.34 |
 | phase_noise_typical (dBc/Hz), stretch, model | at most -114, at tt | -116.6 |  |  |  |  |  |  |
-| vco_gain (MHz/V), stretch, extracted core | at most 120 | 456 | 503 | 376 | 547 | 410 | 548 | 373 |
+| vco_gain (MHz/V), stretch, extracted core, swept staircase | at most 120 | 456 | 503 | 376 | 547 | 410 | 548 | 373 |
 
 The four bands cover 2.36 to 2.52 GHz at every corner, as band_low, band_high and band_overlap show, although typical_coverage is judged at tt only. The window reaches 64 MHz past 2.36 GHz at the bottom (ss_passlow_cold_lowv) and 64 MHz past 2.52 GHz at the top (ff_passhigh_hot_lowv). The mismatch run's ten samples give an overlap of 45.83 to 45.87% at tt (band_overlap_mismatch).
 
-The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Every other row of the specification, the phase-noise stretch row included, is met.
+The VCO-gain stretch row is unmet and out of reach by analysis, because the inversion-mode step puts each band's span into about 0.5 V of VTUNE, and signoff/pending lists it. Held points give a static peak of 557 MHz/V at ss_passlow_cold_lowv (Operation). Three attempts at it, the present design, VBV at its oxide limit and a halved varactor with a larger bank, are recorded in Design failures (VCO gain past the stretch row). Every other row of the specification, the phase-noise stretch row included, is met.
 
-The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick line gives the low-current mode (row tail_kick) and the high-current mode (row tail_kick_high) at each corner. The code_step rows come from the code-step bench (codes 2, 1, 0, 3 every 110 ns at VTUNE 1.0 V in high-current mode), and the mode_kick rows from the mode-step bench (ISS_1_EN rising and falling at code 0, VTUNE 1.0 V), both under Operation.
+The project adds rows of its own for the design review's tests and for its design targets, from the same run. The tail_kick_high and wakeup_error rows come from the wake-up bench, which runs the ISS_EN edge at each corner's worst VTUNE of code 0 in high-current mode, and powerup_frequency from its power-up run (Operation). The code_step rows come from the code-step bench (codes 2, 1, 0, 3 every 110 ns at VTUNE 1.0 V in high-current mode), and the mode_kick rows from the mode-step bench (ISS_1_EN rising and falling at code 0, VTUNE 1.0 V), both under Operation.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_passlow_cold_lowv | ff_passhigh_hot_lowv |
 |---|---|---|---|---|---|---|---|---|
@@ -122,10 +126,13 @@ The project adds rows of its own for the design review's tests and for its desig
 | buffer_swing_margin (mV), extracted core and buffer schematic | at least 360 at ss_hot and ff_hot |  |  | 420 |  | 444 |  |  |
 | tail_current_low (mA), extracted core | 1.94 to 2.06 | 2.023 | 2.002 | 2.010 | 2.042 | 2.039 | 2.012 | 2.006 |
 | tail_current_high (mA), extracted core | 2.91 to 3.09 | 3.015 | 2.997 | 2.986 | 3.047 | 3.039 | 2.990 | 2.984 |
-| tail_kick and tail_kick_high (%), extracted core | -3 to 3, low- and high-current mode, at 150 ns against the final tail current | -1.12, 1.16 | -0.39, 1.26 | -0.35, 1.03 | -1.49, 1.30 | -0.82, 0.85 | -0.02, 1.08 | -0.54, 1.21 |
+| tail_kick (%), extracted core | -3 to 3, low-current mode at code 3, at 150 ns against the final tail current | -1.12 | -0.39 | -0.35 | -1.49 | -0.82 | -0.02 | -0.54 |
+| tail_kick_high (%), extracted core | -3 to 3, high-current mode at code 0 where a tail step moves the frequency most, at 150 ns against a run enabled from its operating point | 1.97 | 1.38 | 1.14 | 1.17 | 1.14 | 1.83 | 1.00 |
+| wakeup_error (MHz), extracted core | -1.5 to 1.5, 150 ns after ISS_EN at code 0's worst VTUNE in high-current mode | 0.75 | 0.47 | 0.36 | 1.13 | 0.93 | 1.07 | 0.46 |
 | switch_oxide (V), extracted core | at most 1.98, codes 0 and 3 | 1.754 | 1.582 | 1.583 | 1.923 | 1.925 | 1.580 | 1.579 |
 | pair_oxide (V), extracted core | at most 1.98 | 1.052 | 1.071 | 1.046 | 1.055 | 1.064 | 1.090 | 1.001 |
-| powerup_settle (us), extracted core | at most 200, the wait before ISS_EN | 132 | 156 | 168 | 102 | 110 | 96 | 179 |
+| powerup_settle (us), extracted core | at most 200, every bias within 1% | 132 | 156 | 168 | 102 | 110 | 96 | 179 |
+| powerup_frequency (MHz), extracted core | -1 to 1, ISS_EN 300 us after the supply ramp, at code 0's peak gain in low-current mode | 0.016 | 0.075 | 0.114 | -0.001 | 0.003 | -0.001 | 0.189 |
 | powerup_oxide (V), extracted core | at most 1.98 during the ramp | 1.338 | 1.227 | 1.234 | 1.465 | 1.465 | 1.199 | 1.240 |
 | code_step_error (MHz), extracted core | -1 to 1, 100 ns after each step | -0.48 | -0.59 | -0.56 | -0.32 | -0.52 | -0.62 | -0.43 |
 | code_step_vbv (mV), extracted core | -2 to 2 | 0.95 | 0.29 | 0.48 | 1.30 | -1.14 | -0.43 | 0.43 |
@@ -140,7 +147,7 @@ The project adds rows of its own for the design review's tests and for its desig
 
 All of these are met. Two design targets are not, and signoff/pending lists them with their best figures: phase_noise_target (at most -116 dBc/Hz at every corner) reads -118.0, -116.6, -116.0 and -116.5 dBc/Hz at ss_cold, ss_hot, ss_passlow_cold_lowv and ff_passhigh_hot_lowv but -116.6, -113.9 and -114.8 at tt, ff_cold and ff_hot, and phase_noise_typical_target (at most -118 dBc/Hz at tt) reads -116.6. Three attempts at them are recorded in Design failures (Phase-noise target).
 
-Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 340 mV (ff_passhigh_hot_lowv, code 3) to 622 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 539 to 934 mV in high-current mode. The supply current is 4.83 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and its frequency error at 150 ns is within 0.30 MHz of the final frequency at every corner and in both modes. The power-up bench gives VBOFF and VBON settled within 1% in at most 141 and 145 us, before VBV and VBB (179 us, ff_passhigh_hot_lowv).
+Other figures that the benches print, from the same run: the smallest tank swing over VTUNE is 340 mV (ff_passhigh_hot_lowv, code 3) to 622 mV (ss_passlow_cold_lowv, code 0) peak differential in low-current mode, and 539 to 934 mV in high-current mode. The supply current is 4.83 mA in low-current mode at tt. The start-up bench reads back a start imbalance of 0.84 to 0.98 mV, and at its own point (code 3, VTUNE 0.2 V, low-current mode, where the frequency moves least) its frequency at 150 ns is within 0.18 MHz of the final frequency at every corner. The power-up bench gives VBOFF and VBON settled within 1% in at most 141 and 145 us, before VBV and VBB (179 us, ff_passhigh_hot_lowv).
 
 ### Drawn cells
 
@@ -187,25 +194,26 @@ The tail's own current noise, as frequency modulation through the swing, leads a
 | bench | what it does | figures |
 |---|---|---|
 | tune | whole circuit, four codes, VTUNE from 0.2 to 1.6 V in 0.05 V steps of 5 ns after 25 ns at 0.2 V (two points, 30 ns apart, for the mismatch run) | covered_pct, f_low_ghz, f_high_ghz, overlap_min_pct, kvco_max_mhz_per_v, swing at codes 0 and 3, idd_ma |
-| startup | code 3 at VTUNE 0.2 V, low-current mode (high-current mode too for tail_kick_high); ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run of 100 ns starts enabled and gives the final swing, frequency and tail current | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns, itail_kick_pct |
+| startup | code 3 at VTUNE 0.2 V, low-current mode; ISS_EN rises at t = 0 and a 1 mV differential charge goes in between 10 and 50 ps; a second run of 100 ns starts enabled and gives the final swing, frequency and tail current | t90_ns, kick_mv, final swing, frequency error and tail current at 150 ns, itail_kick_pct |
 | buffer | low-current mode, code 3 at VTUNE 0.2 V and code 0 at VTUNE 1.6 V | swing_mv and the tank swing |
 | current | high-current and low-current mode, average over 20 ns of oscillation | idd_high_ma, tail currents |
 | standby | ISS_EN low with IREF running, from a 200 ns transient | idd_off_ua |
 | oxide | high-current mode from the ISS_EN edge: code 0 to 300 ns with VTUNE at 0 and at VDD, code 3 (every switch on) to 150 ns with VTUNE at VDD | vox_max_v, vsw_max_v, vpair_max_v |
 | tail | AC from IREF to the tail gates | corner_khz |
 | cv | vco_varactor with vco_bias, small-signal C and Q at 2.44 GHz over VTUNE | step10_v, step90_v, span |
-| powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD; ISS_EN rises at 250 us | settling time of VBV, VBB, VBOFF, VBON and the tail gate to 1%, oxide during the ramp |
+| powerup | VDD and IREF ramp from 0 in 10 us with ISS_EN low, high-current mode at code 0 with VTUNE following VDD, to 250 us in steps of up to 50 ns | settling time of VBV, VBB, VBOFF, VBON and the tail gate to 1%, oxide during the ramp |
+| wakeup | code 0: a scan of VTUNE from 0.2 to 1.6 V in 0.1 V segments of 12 ns in high-current mode, each followed by one with the tail raised by 150 uA; the ISS_EN edge at the point where the tail moves the frequency most, at its neighbour towards the gain peak and at the point that a fit of both predicts, each against a run enabled from its operating point to the same time; then in low-current mode a scan for the gain peak, a 300 us supply ramp there with ISS_EN low, and an edge from the bias that it leaves against the same edge from settled bias | wake_f_error_mhz and its VTUNE, tail_sens_mhz_per_ma, itail_kick_pct, powerup_f_error_mhz and the bias left after the wait |
 | codestep | high-current mode at code 0's knee (VTUNE 1.0 V), the code stepping 2, 1, 0, 3 every 110 ns through the BAND inputs; each frequency over 10 ns centred 100 ns after its step, against a run that holds the new code from the operating point to the same time | f_error_worst_mhz and each code's error, vbv_step_mv, vbb_step_mv, buffer_swing_min_mv |
 | modestep | code 0 at VTUNE 1.0 V, ISS_1_EN rising from low-current mode and falling from high-current mode at 50 ns; tail current and frequency over 10 ns at 150 ns after the edge, against the other run's before its edge | itail_kick_rise_pct, itail_kick_fall_pct, f_step_rise_mhz, f_error_rise_mhz, f_error_fall_mhz |
 | range (vco_core) | the drawn core with the inductor and the buffer, code 0 at VTUNE 1.6 V and code 3 at 0.2 V | f_top_ghz, f_bottom_ghz |
 | model | the model bench at one corner: block drives, .noise of the held core and whole-circuit transients with perturbations (Model, above) | pn_1mhz_dbc, f_error_max_pct, pair_small_drive_error_pct, tail_knee_error_pct, each contributor at the worst point |
 | pair_gm, varactor_cv, bank_cap, tail, bias_ratio | each drawn leaf alone, in its own configuration | gm, C-V span, capacitance and Q of each code, filter corner, divider ratios |
 
-The oxide, powerup, codestep and modestep benches place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND and ISS_1_EN (1 kohm, 100 ps edges where they change), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune, start-up, code-step and mode-step decks write and finds frequency from zero crossings, amplitude and start-up time. Its tests are in tests/.
+The oxide, powerup, codestep and modestep benches and the decks that the wake-up bench writes place the parts of cievco24 at their own top level (benches/macro.sp), so that probes inside vco_core follow its extraction. Benches drive BAND and ISS_1_EN (1 kohm, 100 ps edges where they change), ISS_EN (200 ohm, 100 ps edges) and VTUNE (100 ohm) through source resistance, feed IREF from a 250 uA source with 1 Mohm across it, and load each output with 200 fF. Python in vcomeas/ reads the waveforms that the tune, start-up, code-step and mode-step decks write and finds frequency from zero crossings, amplitude and start-up time. The wake-up bench (vcomeas/wakeup.py) is a command that writes and runs its own decks, one after another, because each run's point depends on the ones before. Its tests are in tests/.
 
 ## Use
 
-`make typ` simulates the whole circuit at tt in both modes and prints frequency against VTUNE for each band code, with the swing and supply current at each point and the tail currents.
+`make typ` simulates the whole circuit at tt in both modes and prints the swept frequency against VTUNE for each band code, with the swing and supply current at each point and the tail currents.
 
 `make layout` draws the five leaves and vco_core into build/gds/ with layout/vco_core.py, renders doc/vco_core.png and copies the tank route resistance to cells/tank_route.spice (both are written by the script, and the sign-off checks that the committed resistance is the one that the script gives). `make merged` draws the GDS, extracts vco_core through signoff, merges its fingers and joins its bias strings. `make extract` then runs each drawn cell's configuration.
 
@@ -213,30 +221,33 @@ The oxide, powerup, codestep and modestep benches place the parts of cievco24 at
 
 `make check` runs the pytest cases, then `signoff run` on each configuration in signoff/, and prints signoff/pending. This is what CI runs.
 
+`make static` runs the tune bench held at every 0.1 V point at tt and ss_passlow_cold_lowv in both modes and writes the static curve and the in-loop gain to doc/static_tuning.csv (60 runs, about 1,000 s of CPU). `make wakeup` runs the wake-up bench at every corner with each edge run carried on to 2 us and writes doc/wakeup_decay.csv (about 2,500 s of CPU). Both tables are generated files, and the datasheet reads them.
+
 `make corners` and `make mc` run every bench at every corner, and the tune bench's mismatch run, outside the sign-off. `make crossings` runs each block's shortest bench at the eleven crossings that are not sign-off corners, and the Corner crossings document records them.
 
 The model and the datasheet need numpy and matplotlib (requirements.txt). The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Magic, netgen, KLayout and its Python module, and the SKY130 PDK under PDK_ROOT. signoff simulates each bench at each corner and holds every figure to the locked limits, and for each drawn cell it runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Cost
 
-`.ci/run` on a fresh clone of commit 2bdb9b8, with an empty HOME on 8 cores, took 10 min 56 s of wall time and 3,169 s of CPU time (51 min 46 s user and 62 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 27 minutes on two cores. The same run on commit f700b03, which changes only the documents, the datasheet generator and the post scripts' plumbing after it, gave the same verdicts in 10 min 44 s and 3,185 s (52 min 3 s user and 62 s system). Every row keeps its corners.
+`.ci/run` on a fresh clone of commit 31cb64d, with an empty HOME on 8 cores, took 10 min 1 s of wall time and 3,087 s of CPU time (50 min 28 s user and 59 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. Every row keeps its corners.
 
-The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, four such runs at a time) on commit 2bdb9b8's design for tune, oxide, codestep, modestep and model. For startup it is scaled from the tune run by time points, and the others are from commit 5be0e24's design. The last column multiplies the two.
+The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, four such runs at a time) on commit 2bdb9b8's design, which is the present one, for tune, oxide, codestep, modestep and model, and on commit 31cb64d for startup, powerup and wakeup (one such run at a time, less about 5 s of extraction that each `signoff sim` adds). The others are from commit 5be0e24's design. The last column multiplies the two.
 
 | bench or configuration | runs | time points a run | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|---|
 | tune, 0.05 V steps, both modes and typical_coverage | 15 | 132,080 | 52 | 780 |
 | tune, mismatch run, two VTUNE points | 10 | 44,080 | about 17 | 170 |
-| startup (startup and tail_kick rows, and tail_kick_high) | 14 | 26,048 | about 10 | 146 |
+| startup (startup and tail_kick rows) | 7 | 26,048 | about 9 | 65 |
 | oxide, codes 0 and 3 | 7 | 75,072 | 32 | 226 |
 | codestep, the stepped run and three held runs | 7 | 108,098 | 46 | 324 |
 | modestep, both edges | 7 | 42,052 | 20 | 143 |
-| powerup | 7 | 26,569 | 12 | 84 |
+| powerup | 7 | 5,020 | about 2 | 17 |
+| wakeup, 9 to 11 ngspice runs a corner | 7 | 164,000 to 198,000 a corner | 57 (tt) | about 430 |
 | buffer, current, standby, tail, cv | 29 | 2,008 to 12,040 | 1 to 11 | 166 |
 | model, 46 ngspice runs a corner | 7 | about 367,000 | 155 (tt) | 1,085 |
 | faults: the model at ff_cold after `make merged`, and the tail bench at seven corners | | | | about 165 |
 | vco_pair, vco_varactor, vco_bank, vco_tail, vco_bias and vco_core configurations (DRC, LVS, extraction, own rows, layout fault) | 6 | | 6 to 69 | about 130 |
 
-The estimate adds up to about 3,400 s, about 7% above the 3,169 s measured, because four development runs at a time each read a little slow. One time point of the whole circuit costs about 0.40 ms of CPU on the merged extraction of vco_core (tt tune run, 52.3 s). The bank's own string and its MIMs first took that run to 63.7 s, against 50.7 s for the core of commit 6c875b5, and joining the strings' units in the merged netlist took it back (Layout, above). The two new benches and the oxide bench's code 3 add about 540 s.
+The estimate adds up to about 3,700 s, about 20% above the 3,087 s measured. Development runs made several at a time read slow, and the same sums gave about 3,400 s against the 3,169 s that CI measured on commit 2bdb9b8. One time point of the whole circuit costs about 0.40 ms of CPU on the merged extraction of vco_core (tt tune run, 52.3 s). The bank's own string and its MIMs first took that run to 63.7 s, against 50.7 s for the core of commit 6c875b5, and joining the strings' units in the merged netlist took it back (Layout, above). The wake-up bench adds about 430 s. Taking tail_kick_high from it dropped the start-up bench's high-current runs (about 70 s), and the power-up bench now stops at the ISS_EN edge with steps of up to 50 ns, because the wake-up bench starts the oscillator after the wait (about 70 s less).
 
 Three changes took CI from about 127 CPU minutes (commit ab162a9) to 50. The model bench runs each operating point's perturbations as 12 ns segments of one transient after a 25 ns start-up instead of a 60 ns transient for every case, which took it from about 460 to 145 s a corner. Its planted fault is judged by a row at ff_cold alone, so it reruns one corner instead of seven. The 1.5 kohm gate resistors settle the varactor gates within 6 ns, so the tune staircase steps every 5 ns instead of 12 ns (55 against 132 s a run at tt, with the same band edges and the gain within 0.6%), and the varactor drives settle for 12 ns instead of 26 ns.
