@@ -229,7 +229,7 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-`.ci/run` on a fresh clone of commit 31cb64d, with an empty HOME on 8 cores, took 10 min 1 s of wall time and 3,087 s of CPU time (50 min 28 s user and 59 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. Every row keeps its corners.
+`.ci/run` on a fresh clone of commit 31cb64d, with an empty HOME on 8 cores, took 10 min 1 s of wall time and 3,087 s of CPU time (50 min 28 s user and 59 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. The same run on commit 650d139, which changes only the documents, the datasheet generator and a shared deck preamble after it, gave the same figures in 10 min 13 s and 3,127 s (51 min 6 s user and 61 s system). Every row keeps its corners.
 
 The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt on one thread (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, four such runs at a time) on commit 2bdb9b8's design, which is the present one, for tune, oxide, codestep, modestep and model, and on commit 31cb64d for startup, powerup and wakeup (one such run at a time, less about 5 s of extraction that each `signoff sim` adds). The others are from commit 5be0e24's design. The last column multiplies the two.
 
