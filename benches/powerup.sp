@@ -32,7 +32,7 @@ REN iss_en_drv iss_en 200
 
 .control
 set num_threads=1
-save vtune tankp tankn vbb xcore.vbv xcore.vboff xcore.vbon xcore.xtail.gate
+save vtune vbb xcore.vbv xcore.vboff xcore.vbon xcore.xtail.gate
 + xcore.xvar.gp xcore.xvar.gn
 + xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.u0p xcore.xbank.u0n
 

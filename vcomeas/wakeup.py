@@ -7,10 +7,11 @@ import os
 import sys
 
 from vcomodel import spice
+from vcomodel.bench import BenchError, environment
 from vcomodel.decks import SETUP
 
 from . import osc
-from .wave import MeasureError
+from .wave import MeasureError, head_commit
 
 GRID = [round(0.2 + 0.1 * step, 3) for step in range(15)]
 HIGH, LOW = 1, 0
@@ -41,19 +42,6 @@ FINE = 10e-12
 
 PROBES = {"vbv": "xcore.vbv", "vbb": "vbb", "vboff": "xcore.vboff", "vbon": "xcore.vbon",
           "gate": "xcore.xtail_gate"}
-
-
-class BenchError(Exception):
-    """A bench input or result that can't be used."""
-
-
-def environment():
-    values = {}
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            raise BenchError(f"{key} is not set; signoff runs this bench")
-        values[key] = os.environ[key]
-    return values
 
 
 def pwl(points):
@@ -334,32 +322,16 @@ DECAY_COLUMNS = ["corner", "vtune_v", "error_150ns_mhz"] + [
                                                                   "powerup_error_mhz"]
 
 
-def head_commit(root):
-    import subprocess
-
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
-                            capture_output=True, text=True, check=False)
-    if result.returncode != 0:
-        raise BenchError(f"no commit in {root}: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def collect(folder, path, root):
     """The decay table from a run of this bench with late checks, one row a corner."""
     import csv
-    import re
 
     rows = []
     for name in sorted(os.listdir(folder)):
         log = os.path.join(folder, name, "command.log")
         if not name.endswith("_late_1.0") or not os.path.isfile(log):
             continue
-        values = {}
-        with open(log) as handle:
-            for line in handle:
-                match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-                if match:
-                    values[match.group(1)] = float(match.group(2))
+        values = spice.echoed(os.path.join(folder, name), "command")
         keys = ["wake_vtune_v", "wake_f_error_mhz"] + [
             f"wake_f_error_{check * 1e9:.0f}ns_mhz" for check in LATE_CHECKS] + [
             "powerup_vtune_v", "powerup_f_error_mhz"]
@@ -385,7 +357,7 @@ def main(argv=None):
     if argv[:1] == ["--collect"]:
         try:
             rows = collect(argv[1], argv[2], root)
-        except (BenchError, OSError, IndexError) as error:
+        except (BenchError, MeasureError, OSError, IndexError) as error:
             print(f"wake-up table failed: {error}", file=sys.stderr)
             return 1
         print(f"wrote {argv[2]} ({len(rows)} corners)")

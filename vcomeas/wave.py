@@ -63,6 +63,18 @@ def column(table, name, path=""):
     raise MeasureError(f"{path}: no column {name!r} among {sorted(table)}")
 
 
+def head_commit(folder="."):
+    """The short hash of the commit checked out in folder."""
+    import subprocess
+
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as problem:
+        raise MeasureError(f"no commit in {folder}: {problem}") from None
+    return result.stdout.strip()
+
+
 def run_dir():
     """The run folder that signoff names, or the working folder."""
     return os.environ.get("SIGNOFF_DIR", ".")

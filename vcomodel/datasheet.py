@@ -6,13 +6,14 @@ import datetime
 import json
 import os
 import re
-import subprocess
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from vcomeas.wave import MeasureError, head_commit  # noqa: E402
 
 from .model import CONTRIBUTORS  # noqa: E402
 
@@ -132,11 +133,9 @@ def recorded(path):
 
 def commit(folder):
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as problem:
-        raise DatasheetError(f"no commit for {folder}: {problem}") from None
-    return result.stdout.strip()
+        return head_commit(folder)
+    except MeasureError as problem:
+        raise DatasheetError(str(problem)) from None
 
 
 def curves(axis, model, key, scale):
