@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 TYP := build/typ/spec
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 
-.PHONY: typ corners crossings wakeup static mc model datasheet layout gds merged extract test check clean
+.PHONY: typ corners crossings wakeup static mc model datasheet layout gds lef merged extract test check clean
 
 typ: merged
 	signoff sim $(CONFIG) tune current --corner tt --samples 0 -j $(JOBS) --out build/typ
@@ -64,18 +64,28 @@ datasheet:
 	$(PYTHON) -m vcomodel.datasheet build/signoff/cievco24 doc
 
 gds:
-	$(PYTHON) layout/vco_core.py build/gds
+	$(PYTHON) layout/vco_macro.py build/gds
 
 layout:
-	$(PYTHON) layout/vco_core.py build/gds doc/vco_core.png
+	$(PYTHON) layout/vco_macro.py build/gds doc
 	cp build/gds/tank_route.spice cells/tank_route.spice
+
+# the macro's abstract, from build/gds/$(MACRO).gds
+MACRO ?= vco_macro
+
+lef: gds
+	MACRO=$(MACRO) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl < /dev/null
 
 # Magic gives every finger its own device, which simulates about twelve times slower, so the
 # benches run a copy with the fingers merged back and the bias strings joined between their
-# taps, their wiring capacitance moved to the taps.
+# taps, their wiring capacitance moved to the taps. vco_core's copy serves its own
+# configuration, vco_macro's every whole-circuit bench.
 merged: gds
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.merged.spice
+	signoff extract -D merged= signoff/vco_macro.toml vco_macro
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_macro.spice build/extracted/vco_macro.merged.spice \
+	  --radio INDP INDN xbuf_gp xbuf_gn OUTP OUTN
 
 extract: merged
 	@for config in signoff/vco_*.toml; do \
@@ -86,7 +96,7 @@ extract: merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test merged
+check: test merged lef
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -7,5 +7,6 @@
 .include cells/vco_buffer.spice
 .include cells/tank_inductor.spice
 .include cells/vco_core.spice
+.include cells/vco_macro.spice
 .include cells/tank_route.spice
 .include cells/cievco24.spice

@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save tankp tankn outp outn vbb xcore.vbv
+save tankp tankn outp outn xmacro.vbb xmacro.xcore.vbv
 
 let t1 = first
 let t2 = first + pitch
@@ -48,14 +48,15 @@ alter @vb0[pwl] = [ 0 0 $&t1 0 $&t1e $&h $&t2 $&h $&t2e 0 $&t3 0 $&t3e $&h ]
 tran $&step $&tstop 0 $&step
 let vdiff = v(tankp) - v(tankn)
 let outdiff = v(outp) - v(outn)
-let vbv = v(xcore.vbv)
+let vbv = v(xmacro.xcore.vbv)
+let vbb = v(xmacro.vbb)
 wrdata codestep_run.dat vdiff outdiff vbv vbb
 destroy all
 
 * references: each code held from the operating point to the end of its window in the run
 * above, because the core drifts slowly after start-up (a few mV on VBV a microsecond) and
 * both runs then carry the same drift
-save tankp tankn vbb xcore.vbv
+save tankp tankn xmacro.vbb xmacro.xcore.vbv
 let stops = vector(3)
 let stops[0] = t1 + wait + window/2
 let stops[1] = t2 + wait + window/2
@@ -82,7 +83,8 @@ foreach code 1 0 3
   let stop = stops[index]
   tran $&step $&stop 0 $&step
   let vdiff = v(tankp) - v(tankn)
-  let vbv = v(xcore.vbv)
+  let vbv = v(xmacro.xcore.vbv)
+  let vbb = v(xmacro.vbb)
   wrdata codestep_code{$code}.dat vdiff vbv vbb
   destroy all
   let index = index + 1

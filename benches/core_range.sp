@@ -1,4 +1,4 @@
-* vco_core range: oscillation at both ends of the tuning window, low-current mode
+* range: oscillation at both ends of the tuning window, low-current mode
 .include benches/cells.sp
 
 * highest band at VTUNE 1.6 V first, then the lowest band at 0.2 V

@@ -17,8 +17,8 @@ IKICK tankn tankp PWL(0 0 10p 0 20p 200u 40p 200u 50p 0)
 
 .control
 set num_threads=1
-save vtune v(tankp) v(tankn) v(xcore.tail) v(xcore.xvar.gp) v(xcore.xvar.gn)
-+ v(xcore.xbank.g0) v(xcore.xbank.g1) v(xcore.xbank.u0p) v(xcore.xbank.u0n)
+save vtune v(tankp) v(tankn) v(xmacro.xcore.tail) v(xmacro.xcore.xvar.gp) v(xmacro.xcore.xvar.gn)
++ v(xmacro.xcore.xbank.g0) v(xmacro.xcore.xbank.g1) v(xmacro.xcore.xbank.u0p) v(xmacro.xcore.xbank.u0n)
 
 set vox_max = 0
 set vsw_max = 0
@@ -37,8 +37,8 @@ while runs < 3
   tran 10p $&stop 0 10p
 
   * varactor: gate to channel (VTUNE) and gate to body (VSS)
-  let gate_p = v(xcore.xvar.gp)
-  let gate_n = v(xcore.xvar.gn)
+  let gate_p = v(xmacro.xcore.xvar.gp)
+  let gate_n = v(xmacro.xcore.xvar.gn)
   let var = vector(4)
   let var[0] = vecmax(abs(gate_p - vtune))
   let var[1] = vecmax(abs(gate_n - vtune))
@@ -50,19 +50,19 @@ while runs < 3
   * Units 1 and 2 are drawn exactly as unit 0 and switch with it at both codes, and the
   * extraction cannot tell their plates apart, so unit 0's plates stand for all three
   * against both gates.
-  let g0 = v(xcore.xbank.g0)
-  let g1 = v(xcore.xbank.g1)
+  let g0 = v(xmacro.xcore.xbank.g0)
+  let g1 = v(xmacro.xcore.xbank.g1)
   let sw = vector(4)
-  let sw[0] = vecmax(abs(g0 - v(xcore.xbank.u0p)))
-  let sw[1] = vecmax(abs(g0 - v(xcore.xbank.u0n)))
-  let sw[2] = vecmax(abs(g1 - v(xcore.xbank.u0p)))
-  let sw[3] = vecmax(abs(g1 - v(xcore.xbank.u0n)))
+  let sw[0] = vecmax(abs(g0 - v(xmacro.xcore.xbank.u0p)))
+  let sw[1] = vecmax(abs(g0 - v(xmacro.xcore.xbank.u0n)))
+  let sw[2] = vecmax(abs(g1 - v(xmacro.xcore.xbank.u0p)))
+  let sw[3] = vecmax(abs(g1 - v(xmacro.xcore.xbank.u0n)))
   let vsw = vecmax(sw)
 
   * pair: gate to source and gate to drain
   let pair = vector(3)
-  let pair[0] = vecmax(abs(v(tankp) - v(xcore.tail)))
-  let pair[1] = vecmax(abs(v(tankn) - v(xcore.tail)))
+  let pair[0] = vecmax(abs(v(tankp) - v(xmacro.xcore.tail)))
+  let pair[1] = vecmax(abs(v(tankn) - v(xmacro.xcore.tail)))
   let pair[2] = vecmax(abs(v(tankp) - v(tankn)))
   let vpair = vecmax(pair)
 

@@ -32,17 +32,17 @@ REN iss_en_drv iss_en 200
 
 .control
 set num_threads=1
-save vtune vbb xcore.vbv xcore.vboff xcore.vbon xcore.xtail.gate
-+ xcore.xvar.gp xcore.xvar.gn
-+ xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.u0p xcore.xbank.u0n
+save vtune xmacro.vbb xmacro.xcore.vbv xmacro.xcore.vboff xmacro.xcore.vbon xmacro.xcore.xtail.gate
++ xmacro.xcore.xvar.gp xmacro.xcore.xvar.gn
++ xmacro.xcore.xbank.g0 xmacro.xcore.xbank.g1 xmacro.xcore.xbank.u0p xmacro.xcore.xbank.u0n
 
 * settled state, ISS_EN low
 op
-let vbv_end = v(xcore.vbv)
-let vbb_end = v(vbb)
-let vboff_end = v(xcore.vboff)
-let vbon_end = v(xcore.vbon)
-let gate_end = v(xcore.xtail.gate)
+let vbv_end = v(xmacro.xcore.vbv)
+let vbb_end = v(xmacro.vbb)
+let vboff_end = v(xmacro.xcore.vboff)
+let vbon_end = v(xmacro.xcore.vbon)
+let gate_end = v(xmacro.xcore.xtail.gate)
 set vbv_end = "$&vbv_end"
 set vbb_end = "$&vbb_end"
 set vboff_end = "$&vboff_end"
@@ -55,11 +55,11 @@ destroy all
 tran 1n $&enable 0 50n
 
 * settling to 1% of the settled value, from the start of the ramp
-let error_vbv = abs(v(xcore.vbv) - $vbv_end)
-let error_vbb = abs(v(vbb) - $vbb_end)
-let error_vboff = abs(v(xcore.vboff) - $vboff_end)
-let error_vbon = abs(v(xcore.vbon) - $vbon_end)
-let error_gate = abs(v(xcore.xtail.gate) - $gate_end)
+let error_vbv = abs(v(xmacro.xcore.vbv) - $vbv_end)
+let error_vbb = abs(v(xmacro.vbb) - $vbb_end)
+let error_vboff = abs(v(xmacro.xcore.vboff) - $vboff_end)
+let error_vbon = abs(v(xmacro.xcore.vbon) - $vbon_end)
+let error_gate = abs(v(xmacro.xcore.xtail.gate) - $gate_end)
 let band_vbv = 0.01*$vbv_end
 let band_vbb = 0.01*$vbb_end
 let band_vboff = 0.01*$vboff_end
@@ -90,10 +90,10 @@ end
 
 * oxides during the ramp: varactor gate to VTUNE and to VSS, bank switch gate to source and drain
 let ramp_only = time lt enable
-let gate_p = v(xcore.xvar.gp)
-let gate_n = v(xcore.xvar.gn)
-let g0 = v(xcore.xbank.g0)
-let g1 = v(xcore.xbank.g1)
+let gate_p = v(xmacro.xcore.xvar.gp)
+let gate_n = v(xmacro.xcore.xvar.gn)
+let g0 = v(xmacro.xcore.xbank.g0)
+let g1 = v(xmacro.xcore.xbank.g1)
 let var = vector(4)
 let var[0] = vecmax(ramp_only*abs(gate_p - vtune))
 let var[1] = vecmax(ramp_only*abs(gate_n - vtune))
@@ -102,10 +102,10 @@ let var[3] = vecmax(ramp_only*abs(gate_n))
 * Units 1 and 2 are drawn exactly as unit 0 and are off here too, and the extraction cannot
 * tell their plates apart, so unit 0's plates stand for all three against both gates.
 let sw = vector(4)
-let sw[0] = vecmax(ramp_only*abs(g0 - v(xcore.xbank.u0p)))
-let sw[1] = vecmax(ramp_only*abs(g0 - v(xcore.xbank.u0n)))
-let sw[2] = vecmax(ramp_only*abs(g1 - v(xcore.xbank.u0p)))
-let sw[3] = vecmax(ramp_only*abs(g1 - v(xcore.xbank.u0n)))
+let sw[0] = vecmax(ramp_only*abs(g0 - v(xmacro.xcore.xbank.u0p)))
+let sw[1] = vecmax(ramp_only*abs(g0 - v(xmacro.xcore.xbank.u0n)))
+let sw[2] = vecmax(ramp_only*abs(g1 - v(xmacro.xcore.xbank.u0p)))
+let sw[3] = vecmax(ramp_only*abs(g1 - v(xmacro.xcore.xbank.u0n)))
 let vox = vecmax(var)
 let vsw = vecmax(sw)
 echo "ramp: varactor $&vox V, bank switch $&vsw V"

@@ -211,6 +211,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--radio", nargs="+", default=["TANKP", "TANKN"],
+                        help="nets at the carrier, whose coupled strings stay as drawn")
     args = parser.parse_args(argv)
     try:
         with open(args.source) as handle:
@@ -220,7 +222,7 @@ def main(argv=None):
         merged, fingers, devices = merge(lines)
         if devices == 0:
             raise NetlistError(f"{args.source}: no MOS device")
-        merged, units, resistors = join_strings(merged)
+        merged, units, resistors = join_strings(merged, tuple(args.radio))
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

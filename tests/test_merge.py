@@ -94,3 +94,10 @@ def test_units_near_the_tank_or_unlike_stay(cases):
 def test_resistor_line_without_its_nets_fails():
     with pytest.raises(NetlistError):
         join_strings([".subckt s A B", "X0 A sky130_fd_pr__res_high_po_0p35 l=10", ".ends s"])
+
+
+def test_radio_nets_are_the_callers(cases):
+    # with INDP as the only net at the carrier, d no longer couples to one and its run joins
+    with open(os.path.join(cases, "extracted_string.spice")) as handle:
+        lines, _, _ = join_strings(handle.read().splitlines(), ("INDP",))
+    assert resistors(lines)[("OUT", "TANKP")] == "l=36"

@@ -159,12 +159,13 @@ def test_phasor_refuses_a_short_or_coarse_record(cycles, step):
 
 CORE = os.path.join(os.path.dirname(__file__), "cases", "model_core.spice")
 TOP = """.subckt cievco24 VDD VSS IREF VTUNE BAND1 BAND0 ISS_EN ISS_1_EN OUTP OUTN
-XCORE TANKP TANKN VTUNE BAND0 BAND1 IREF ISS_EN ISS_1_EN VBB VDD VSS vco_core
-XIND INDP INDN VDD tank_inductor
+XMACRO VDD VSS IREF VTUNE BAND1 BAND0 ISS_EN ISS_1_EN OUTP OUTN TANKP TANKN vco_macro
+XIND INDP INDN CT tank_inductor
 RROUTEP TANKP INDP {tank_route}
 RROUTEN TANKN INDN {tank_route}
+RCENTRE CT VDD {centre_route}
 CWLP INDP VSS 5f
-CWBP TANKP VSS 7f
+CWLN INDN VSS 7f
 .ends cievco24
 """
 INDUCTOR = """.subckt tank_inductor TANKP TANKN CT
@@ -224,8 +225,84 @@ def test_moving_the_pair_gate_touches_one_device():
     assert changed[0][1].split()[:4] == ["XMP", "TANKP", "mdl_gate", "tail"]
 
 
+MACRO_PORTS = "VDD VSS IREF VTUNE BAND1 BAND0 ISS_EN ISS_1_EN OUTP OUTN INDP INDN"
+BUFFER = """XCP xbuf_gp INDP sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+XCN xbuf_gn INDN sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+XRBP xbuf_gp VBB VSS sky130_fd_pr__res_high_po_0p35 l=80
+XRBN xbuf_gn VBB VSS sky130_fd_pr__res_high_po_0p35 l=80
+XRLP VDD OUTN VSS sky130_fd_pr__res_high_po_5p73 l=2.45
+XRLN VDD OUTP VSS sky130_fd_pr__res_high_po_5p73 l=2.45
+XMP OUTN xbuf_gp xbuf_tail VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
+XMN OUTP xbuf_gn xbuf_tail VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
+XMT xbuf_tail IREF xbuf_sw VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12
+XMSW xbuf_sw ISS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40
+C20 xbuf_gp VSS 3f
+C21 OUTP INDN 1f
+C22 INDP VSS 9f
+C23 xbuf_gn VTUNE 0.5f
+"""
+
+
+def macro_text():
+    """model_core.spice drawn flat inside vco_macro, with a buffer and the routes' capacitance."""
+    found = netlist.subcircuits(core_text())
+    ports, lines = found["vco_core"]
+    names = {"tankp": "INDP", "tankn": "INDN"}
+    flat = []
+    for line in lines:
+        words = line.split()
+        element = netlist.Element(line)
+        nets = []
+        for net in element.nets:
+            if net.lower() in names:
+                nets.append(names[net.lower()])
+            elif net in ports:
+                nets.append(net)
+            else:
+                nets.append("xcore_" + net)
+        flat.append(" ".join([words[0]] + nets + words[1 + len(nets):]))
+    return (INDUCTOR + f".subckt vco_macro {MACRO_PORTS}\n" + "\n".join(flat) + "\n" + BUFFER
+            + ".ends vco_macro\n")
+
+
+def test_macro_splits_back_into_core_and_buffer():
+    split = netlist.split_macro(macro_text())
+    cells = netlist.subcircuits(split)
+    assert set(cells) == {"tank_inductor", "vco_core", "vco_buffer", "vco_macro"}
+    core_ports, core_lines = cells["vco_core"]
+    assert core_ports == netlist.CORE_PORTS
+    original = netlist.subcircuits(core_text())["vco_core"][1]
+    # the core comes back as drawn, with the route's 9 fF on TANKP added
+    assert core_lines[:len(original)] == original
+    assert core_lines[len(original):] == ["C22 TANKP VSS 9f"]
+    buffer_ports, buffer_lines = cells["vco_buffer"]
+    assert buffer_ports == netlist.BUFFER_PORTS
+    assert "XMT tail VBIAS sw VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12" in buffer_lines
+    assert "XCP gp TANKP sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in buffer_lines
+    assert "C21 OUTP TANKN 1f" in buffer_lines
+    # a stray from a gate to VTUNE lands on VSS
+    assert "C23 gn VSS 0.5f" in buffer_lines
+    assert cells["vco_macro"][1][0].startswith("XCORE INDP INDN VTUNE BAND0 BAND1 IREF")
+    assert netlist.read_core(split).wiring_capacitance() > netlist.read_core(core_text()).wiring_capacitance()
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("C20 xbuf_gp VSS 3f", "C20 xbuf_gp xcore_xvar_gp 3f"),
+    lambda text: text.replace("C20 xbuf_gp VSS 3f", "C20 xbuf_gp VTUNE 3f"),
+    lambda text: text.replace("XRBN xbuf_gn VBB", "XRBN xbuf_gn BAND0"),
+    lambda text: text.replace("XMT xbuf_tail IREF xbuf_sw", "XMT xbuf_tail IREF xcore_tail"),
+    lambda text: text.replace(" INDN", " TANKN"),
+    lambda text: text.replace("vco_macro", "vco_other"),
+    lambda text: "\n".join(line for line in text.splitlines() if "xbuf_" not in line.split()[1:3]
+                            and not line.startswith("XM")),
+])
+def test_garbled_macro_fails(change):
+    with pytest.raises(netlist.NetlistError):
+        netlist.split_macro(change(macro_text()))
+
+
 def test_top_gives_inductor_route_and_leads():
-    top = netlist.read_top(TOP, INDUCTOR, ".param tank_route=0.116\n")
+    top = netlist.read_top(TOP, INDUCTOR, ".param tank_route=0.116 centre_route=2.4\n")
     assert top.inductance == pytest.approx(3e-9)
     assert top.series_resistance == pytest.approx(4.6 + 0.232)
     assert top.lead_capacitance == pytest.approx(12e-15 / 4)

@@ -40,8 +40,10 @@ WAIT = 300e-6
 COARSE = 50e-9
 FINE = 10e-12
 
-PROBES = {"vbv": "xcore.vbv", "vbb": "vbb", "vboff": "xcore.vboff", "vbon": "xcore.vbon",
-          "gate": "xcore.xtail_gate"}
+# A command bench gets the extraction's own flat names inside the macro.
+PROBES = {"vbv": "xmacro.xcore_vbv", "vbb": "xmacro.vbb", "vboff": "xmacro.xcore_vboff",
+          "vbon": "xmacro.xcore_vbon", "gate": "xmacro.xcore_xtail_gate"}
+TAIL = "xmacro.xcore_tail"
 
 
 def pwl(points):
@@ -123,7 +125,7 @@ def scan_sources(vdd, mode):
         for index in range(len(GRID)):
             moments += [START + index * period + SEGMENT, START + (index + 1) * period]
             levels += [TAIL_STEP, 0.0]
-        text += f"ISTEP xcore.tail 0 {steps(levels, moments)}\n"
+        text += f"ISTEP {TAIL} 0 {steps(levels, moments)}\n"
     text += kick(1e-9)
     return text, START + len(GRID) * period
 

@@ -108,6 +108,12 @@ class Bench:
         self.header = env["SIGNOFF_HEADER"]
         with open(env["SIGNOFF_NETLIST"]) as handle:
             text = handle.read()
+
+        # the drawn macro comes flat, so its core and buffer become subcircuits again
+        self.netlist = os.path.join(self.folder, "cells_split.spice")
+        text = netlist.split_macro(text)
+        with open(self.netlist, "w") as handle:
+            handle.write(text)
         self.core = netlist.read_core(text)
         with open(os.path.join(root, "cells", "cievco24.spice")) as handle:
             top_text = handle.read()
@@ -127,7 +133,6 @@ class Bench:
                 handle.write(self.core.subckt(block, f"mdl_{block}"))
             handle.write(netlist.move_gate(self.core.subckt("pair", "mdl_pair"), "mdl_pair",
                                            device, "mdl_pair_gate"))
-        self.netlist = env["SIGNOFF_NETLIST"]
 
     def run(self, name, text, tables=()):
         return spice.run(self.folder, name, text, tables)

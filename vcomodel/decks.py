@@ -41,12 +41,12 @@ CLN outn 0 200f
 VEN iss_en_drv 0 {{vdd}}
 VVT vtune_drv 0 {vtune}
 * perturbations: tail current, gate offset of the pair device on TANKP, supply step
-IMDLTAIL xdut.xcore.tail 0 {sources.get('imdltail', 'dc 0')}
-VMDLGATE xdut.xcore.mdl_pair_gate xdut.tankn {sources.get('vmdlgate', 'dc 0')}
+IMDLTAIL xdut.xmacro.xcore.tail 0 {sources.get('imdltail', 'dc 0')}
+VMDLGATE xdut.xmacro.xcore.mdl_pair_gate xdut.tankn {sources.get('vmdlgate', 'dc 0')}
 VMDLVDD vdd_dut vdd {sources.get('vmdlvdd', 'dc 0')}
 """
     if forced is not None:
-        text += f"RMDLVBV xdut.xcore.vbv mdl_vbv 1e-3\nVMDLVBV mdl_vbv 0 dc {forced:.6f}\n"
+        text += f"RMDLVBV xdut.xmacro.xcore.vbv mdl_vbv 1e-3\nVMDLVBV mdl_vbv 0 dc {forced:.6f}\n"
     return text
 
 
@@ -56,13 +56,13 @@ def operating_point(header, netlist, root, mode, vdd, supply_step):
             + circuit(root, mode, 0, 0.9, {})
             + f""".control
 {SETUP}op
-let vbv = v(xdut.xcore.vbv)
-let vbb = v(xdut.vbb)
-let vboff = v(xdut.xcore.vboff)
-let vbon = v(xdut.xcore.vbon)
+let vbv = v(xdut.xmacro.xcore.vbv)
+let vbb = v(xdut.xmacro.vbb)
+let vboff = v(xdut.xmacro.xcore.vboff)
+let vbon = v(xdut.xmacro.xcore.vbon)
 let iref = v(iref)
 let tank = v(xdut.tankp)
-let tail = v(xdut.xcore.tail)
+let tail = v(xdut.xmacro.xcore.tail)
 echo "vbv = $&vbv"
 echo "vbb = $&vbb"
 echo "vboff = $&vboff"
@@ -72,10 +72,10 @@ echo "tank = $&tank"
 echo "tail = $&tail"
 alter vmdlvdd dc = {supply_step:.6f}
 op
-let vbv_raised = v(xdut.xcore.vbv)
-let vbb_raised = v(xdut.vbb)
-let vboff_raised = v(xdut.xcore.vboff)
-let vbon_raised = v(xdut.xcore.vbon)
+let vbv_raised = v(xdut.xmacro.xcore.vbv)
+let vbb_raised = v(xdut.xmacro.vbb)
+let vboff_raised = v(xdut.xmacro.xcore.vboff)
+let vbon_raised = v(xdut.xmacro.xcore.vbon)
 echo "vbv_raised = $&vbv_raised"
 echo "vbb_raised = $&vbb_raised"
 echo "vboff_raised = $&vboff_raised"

@@ -140,6 +140,28 @@ def block_of_net(net):
     return None
 
 
+def joined_nets(elements, boundary):
+    """The root of each inner net, the nets outside boundary joined through devices and never
+    through parasitic capacitors; find.nets lists them."""
+    parent = {}
+
+    def find(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for element in elements:
+        inner = [net.lower() for net in element.nets if net.lower() not in boundary]
+        for net in inner:
+            parent.setdefault(net, net)
+        if element.model is not None:
+            for net in inner[1:]:
+                parent[find(net)] = find(inner[0])
+    find.nets = list(parent)
+    return find
+
+
 def is_pair(element):
     """A cross-coupled device: gate on one tank net, channel from the other to the tail."""
     if element.kind != "mos":
@@ -171,32 +193,16 @@ class Core:
         self._split()
 
     def _split(self):
-        parent = {}
-
-        def find(net):
-            while parent[net] != net:
-                parent[net] = parent[parent[net]]
-                net = parent[net]
-            return net
-
-        # inner nets joined through devices, never through parasitic capacitors
-        for element in self.elements:
-            inner = [net.lower() for net in element.nets if net.lower() not in self.boundary]
-            for net in inner:
-                parent.setdefault(net, net)
-            if element.model is not None:
-                for net in inner[1:]:
-                    parent[find(net)] = find(inner[0])
-
+        find = joined_nets(self.elements, self.boundary)
         names = {}
-        for net in parent:
+        for net in find.nets:
             block = block_of_net(net)
             if block is None:
                 continue
             root = find(net)
             if names.setdefault(root, block) != block:
                 raise NetlistError(f"inner net {net} joins blocks {names[root]} and {block}")
-        self.net_block = {net: names.get(find(net), "bias") for net in parent}
+        self.net_block = {net: names.get(find(net), "bias") for net in find.nets}
 
         self.blocks = {"varactor": [], "bank": [], "pair": [], "bias": [], "other": []}
         self.wiring = []
@@ -324,6 +330,113 @@ def read_top(top_text, netlist_text, route_text):
     if "tank_inductor" not in cells:
         raise NetlistError("the netlist holds no tank_inductor")
     return Top(top["cievco24"][1], cells["tank_inductor"][1], parameters(route_text))
+
+
+# vco_macro's flat extraction: the core's and the buffer's inner nets carry their instance
+# names, and the tank routes join the core, the buffer inputs and the landing pads
+MACRO_CORE = "xcore_"
+MACRO_BUFFER = "xbuf_"
+CORE_PORTS = ["TANKP", "TANKN", "VTUNE", "BAND0", "BAND1", "IREF", "ISS_EN", "ISS_1_EN", "VBB",
+              "VDD", "VSS"]
+BUFFER_PORTS = ["TANKP", "TANKN", "VBIAS", "VBB", "ISS_EN", "OUTP", "OUTN", "VDD", "VSS"]
+STRAY_LIMIT = 1e-15
+
+
+def split_macro(netlist_text):
+    """The netlist text with the flat vco_macro regrouped into vco_core and vco_buffer.
+
+    The new vco_macro holds the two instances, so every element stays once and the circuit is
+    the same. Elements on the buffer's inner nets or its outputs go to vco_buffer, every other
+    one (the routes and pads too) to vco_core, and an element that joins both is refused.
+    """
+    found = subcircuits(netlist_text)
+    if "vco_macro" not in found:
+        raise NetlistError("the netlist holds no vco_macro")
+    ports, lines = found["vco_macro"]
+    lower = [port.lower() for port in ports]
+    for needed in ("indp", "indn", "vtune", "band0", "band1", "iref", "iss_en", "iss_1_en",
+                   "outp", "outn", "vdd", "vss"):
+        if needed not in lower:
+            raise NetlistError(f"vco_macro has no port {needed.upper()}")
+    port = {name.lower(): name for name in ports}
+    shared = set(lower) - {"outp", "outn"} | {"vbb"}
+
+    elements = [Element(line) for line in lines]
+    find = joined_nets(elements, shared)
+    owner = {}
+    for net in find.nets:
+        if net.startswith(MACRO_BUFFER) or net in ("outp", "outn"):
+            side = "buffer"
+        elif net.startswith(MACRO_CORE):
+            side = "core"
+        else:
+            continue
+        root = find(net)
+        if owner.setdefault(root, side) != side:
+            raise NetlistError(f"inner net {net} joins the core and the buffer")
+
+    core_names = {"indp": "TANKP", "indn": "TANKN", "vbb": "VBB"}
+    buffer_names = {"indp": "TANKP", "indn": "TANKN", "iref": "VBIAS", "vbb": "VBB"}
+    buffer_ports = {name.lower() for name in BUFFER_PORTS}
+    core, buffer = [], []
+    buffer_devices = 0
+    strays = 0.0
+    for element in elements:
+        sides = {owner.get(find(net.lower()), "core") for net in element.nets
+                 if net.lower() not in shared}
+        if len(sides) > 1:
+            raise NetlistError(f"{element.name} joins the core and the buffer")
+        side = sides.pop() if sides else "core"
+        names, prefix, target = ((buffer_names, MACRO_BUFFER, buffer) if side == "buffer"
+                                 else (core_names, MACRO_CORE, core))
+        nets = []
+        for net in element.nets:
+            if net.lower() in names:
+                nets.append(names[net.lower()])
+            elif net.lower().startswith(prefix):
+                nets.append(net[len(prefix):])
+            else:
+                nets.append(net)
+        # A buffer net's coupling to a pin of the core alone (VTUNE, a band bit) lands on VSS,
+        # as long as it stays a stray.
+        if side == "buffer":
+            foreign = [index for index, net in enumerate(nets)
+                       if net.lower() in shared and net.lower() not in buffer_ports]
+            if foreign and element.kind != "c":
+                raise NetlistError(f"{element.name} joins the buffer to {nets[foreign[0]]}")
+            for index in foreign:
+                nets[index] = "VSS"
+                strays += element.value
+        words = element.line.split()
+        target.append(" ".join([element.name] + nets + words[1 + len(element.nets):]))
+        if side == "buffer" and element.kind == "mos":
+            buffer_devices += 1
+    if not buffer_devices:
+        raise NetlistError("vco_macro holds no device of the buffer")
+    if strays > STRAY_LIMIT:
+        raise NetlistError(f"{strays * 1e15:.3g} fF from the buffer to the core's own pins")
+
+    macro = [f".subckt vco_macro {' '.join(ports)}",
+             "XCORE {indp} {indn} {vtune} {band0} {band1} {iref} {iss_en} {iss_1_en} VBB {vdd} "
+             "{vss} vco_core".format(**port),
+             "XBUF {indp} {indn} {iref} VBB {iss_en} {outp} {outn} {vdd} {vss} "
+             "vco_buffer".format(**port),
+             ".ends vco_macro"]
+    text = [f".subckt vco_core {' '.join(CORE_PORTS)}", *core, ".ends vco_core",
+            f".subckt vco_buffer {' '.join(BUFFER_PORTS)}", *buffer, ".ends vco_buffer", *macro]
+
+    # the rest of the file (the inductor) as it was
+    kept, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "vco_macro":
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            kept.append(line)
+    return "\n".join(kept + text) + "\n"
 
 
 def move_pair_gate(netlist_text, drain, gate_net):
