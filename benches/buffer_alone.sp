@@ -3,10 +3,10 @@ vco_buffer alone: peak differential output into 200 fF a side from the smallest 
 
 vdd vdd 0 {vdd}
 
-* tank at 2.44 GHz, 340 mV peak differential around VDD: the smallest tank swing in the
-* whole-circuit sign-off (ff_passhigh_hot_lowv, code 3, low-current mode)
-vtankp tankp 0 sin({vdd} 0.17 2.44g)
-vtankn tankn 0 sin({vdd} -0.17 2.44g)
+* tank at 2.44 GHz, 330 mV peak differential around VDD: a little under the smallest tank
+* swing in the whole-circuit sign-off (332 mV at ff_passhigh_hot_lowv, code 3, low-current mode)
+vtankp tankp 0 sin({vdd} 0.165 2.44g)
+vtankn tankn 0 sin({vdd} -0.165 2.44g)
 
 * VBB at the core's divider ratio
 vvbb vbb 0 {0.72 * vdd}

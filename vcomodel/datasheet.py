@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from vcomeas.wave import MeasureError, head_commit  # noqa: E402
 
+from . import netlist  # noqa: E402
 from .model import CONTRIBUTORS  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_passlow_cold_lowv",
@@ -83,6 +84,18 @@ class Run:
         if name not in figures:
             raise DatasheetError(f"{path} holds no {name}")
         return figures[name]
+
+    def routes(self):
+        """The route resistances that the layout script wrote beside the GDS."""
+        path = os.path.join(os.path.dirname(os.path.dirname(self.folder)), "gds", "tank_route.spice")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such file")
+        with open(path) as handle:
+            values = netlist.parameters(handle.read())
+        for name in ("tank_route", "centre_route"):
+            if name not in values:
+                raise DatasheetError(f"{path} holds no {name}")
+        return values
 
     def size(self, cell):
         """Width and height of a drawn cell's outline, from the GDS that the run signed off."""
@@ -294,7 +307,7 @@ def write(run, folder, out):
               f"![tuning curves](datasheet_tuning.png)", "",
               "Lines are the model's tuning curves, solid in high-current and dashed in "
               "low-current mode, and the circles are the whole circuit's transients on the "
-              "extracted core at VTUNE 0.2 V, the peak-gain point and 1.6 V, both from the "
+              "extracted macro at VTUNE 0.2 V, the peak-gain point and 1.6 V, both from the "
               f"model bench of the {source}. The grey band is 2.36 to 2.52 GHz.", "",
               "| corner | lowest band bottom (GHz) | highest band top (GHz) | smallest overlap (%) "
               "| model error, largest (%) |", "|---|---|---|---|---|"]
@@ -305,7 +318,7 @@ def write(run, folder, out):
         error = run.models[corner]["model"]["f_error_max_pct"]
         lines.append(f"| {corner} | {low:.3f} | {high:.3f} | {overlap:.1f} | {error:.2f} |")
     lines += ["", "Band edges and overlap are the worse of the two modes from the tune bench on "
-              "the extracted core (transistors); the error is the model's largest over 24 points "
+              "the extracted macro (transistors); the error is the model's largest over 24 points "
               f"against the transients. All from the {source}.", ""]
 
     lines += ["## VCO gain", "", "![VCO gain](datasheet_gain.png)", "",
@@ -314,7 +327,7 @@ def write(run, folder, out):
               "The inversion-mode step packs each band's span into about 0.5 V of VTUNE, so the "
               "gain peaks near the step and falls to a few tens of MHz/V at the ends.", "",
               "| corner | peak gain, model (MHz/V) | peak gain, tune bench staircase on the "
-              "extracted core (MHz/V) |", "|---|---|---|"]
+              "extracted macro (MHz/V) |", "|---|---|---|"]
     for corner in CORNERS:
         model = run.models[corner]["model"]["curves"]
         peak = max(row["kvco"] for mode in model.values() for rows in mode.values()
@@ -341,7 +354,7 @@ def write(run, folder, out):
               "read 30 ns after a fast 0.1 V step from each held point, because a synthesizer's "
               "loop moves VTUNE faster than VBV recovers (above about 5 kHz). The static slope "
               "is taken over the same 0.1 V. The lower panels give both slopes in low-current "
-              f"mode, where the gain peaks. Tune bench on the extracted core, {static_source}, "
+              f"mode, where the gain peaks. Tune bench on the extracted macro, {static_source}, "
               "whose design is the one signed off here.", "",
               "| corner | mode | static slope, peak (MHz/V) | in-loop gain, peak (MHz/V) "
               "| in-loop against static at the steepest point | staircase peak, tune bench "
@@ -394,7 +407,7 @@ def write(run, folder, out):
     lines += ["", f"Supply current at tt is {low_current:.2f} mA in low-current and "
               f"{high_current:.2f} mA in high-current mode, buffer included, with the bench "
               "reference of 250 uA. Swing, start-up and currents come from the buffer, startup, "
-              "current and standby benches on the extracted core (transistors), and the tank "
+              "current and standby benches on the extracted macro (transistors), and the tank "
               "swing is the smallest over the model bench's transients, all in the "
               f"{source}. With ISS_EN low and the reference running, the macro draws "
               f"{standby:.2f} uA at ff_hot and 1.98 V, the corner that the specification names.",
@@ -409,7 +422,7 @@ def write(run, folder, out):
         lines.append(f"| {code} | {(direct + vbv * low) / 1e6:.0f} | {vbv * low / 1e6:.0f} | "
                      f"{vbv * at_offset / 1e6:.1f} | {direct / 1e6:.0f} |")
     lines += ["", "Pushing is taken at tt at the peak-gain VTUNE in high-current mode. The direct "
-              "paths come from a whole-circuit transient on the extracted core with VDD stepped "
+              "paths come from a whole-circuit transient on the extracted macro with VDD stepped "
               "up by 30 mV, over which VBV, VBB, VBOFF, VBON and the tail gate hold on their "
               "decoupling. VBV's sensitivity is the model's, from the varactor driven with its "
               "gates 10 mV higher, "
@@ -422,7 +435,7 @@ def write(run, folder, out):
     lines += [f"At fixed VTUNE and code, the frequency moves by {ss[0]:.0f} to {ss[1]:.0f} ppm/K "
               f"between ss_cold and ss_hot (1.62 V) and by {ff[0]:.0f} to {ff[1]:.0f} ppm/K between "
               "ff_cold and ff_hot (1.98 V), over the model bench's transient points (transistors, "
-              f"extracted core, {source}). The synthesizer's loop and band search take this up.",
+              f"extracted macro, {source}). The synthesizer's loop and band search take this up.",
               ""]
 
     lines += ["## Band and mode changes while running", "",
@@ -454,7 +467,7 @@ def write(run, folder, out):
               "holds the new code from the start to the same time. The mode step runs at code 0 "
               "and VTUNE 1.0 V, and the tail current at 150 ns after the edge is given against "
               "that of the other mode held from the start (positive is a sag). Code-step and "
-              f"mode-step benches on the extracted core (transistors), {source}.", ""]
+              f"mode-step benches on the extracted macro (transistors), {source}.", ""]
 
     lines += ["## Wake-up and power-up", ""]
     settle = max(run.row("powerup_settle", corner) for corner in CORNERS)
@@ -484,7 +497,7 @@ def write(run, folder, out):
     decay_commit, decay_rows = recorded(os.path.join(out, "wakeup_decay.csv"))
     lines += ["", "A positive error is a frequency above that of the run enabled from its operating "
               "point. Wake-up bench on the "
-              f"extracted core (transistors), {source}.", "",
+              f"extracted macro (transistors), {source}.", "",
               "The error decays slowly, because VBV and VBB recover with their divider's time "
               "constant of about 30 us. The same bench with each edge run carried on to 2 us "
               f"(`make wakeup` on commit {decay_commit}) gives:", "",
@@ -507,21 +520,32 @@ def write(run, folder, out):
               "takes the bias that it leaves after 300 us as the starting point of an ISS_EN "
               "edge, and compares the frequency 150 ns later with the same edge from settled "
               f"bias: within {worst_powerup:.2f} MHz at every corner. Both benches on the "
-              f"extracted core (transistors), {source}. The bias then stays settled in standby.",
+              f"extracted macro (transistors), {source}. The bias then stays settled in standby.",
               ""]
 
     lines += ["## VTUNE input", ""]
     caps = [run.models[corner]["inputs"]["vtune_capacitance"] * 1e12 for corner in CORNERS]
     lines += [f"VTUNE loads the loop filter with {min(caps):.2f} to {max(caps):.2f} pF over the "
               "corners, the two varactors' channels at the operating point with the tank held, "
-              f"at 1 MHz (model bench's .ac on the extracted core, {source}). It draws no DC "
+              f"at 1 MHz (model bench's .ac on the extracted macro, {source}). It draws no DC "
               "current.", ""]
 
-    area = run.area("vco_core")
-    lines += ["## Layout", "", "![vco_core layout](vco_core.png)", ""]
-    width, height = run.size("vco_core")
-    lines += [f"The drawn core, vco_core, covers {area:,.0f} um2 ({width:.1f} x {height:.1f} um, "
-              f"from the {source}). The inductor and the buffer are placed beside it.", ""]
+    lines += ["## Layout", "", "![vco_macro layout](vco_macro.png)", ""]
+    width, height = run.size("vco_macro")
+    routes = run.routes()
+    lines += [f"The drawn macro, vco_macro, is {width:.1f} x {height:.1f} um, with the core above "
+              "the buffer and a 250 x 250 um site for the inductor above the core, kept free on "
+              "met4 and met5. The inductor lands on three met5 pads: INDP and INDN at the top "
+              "of the core's tank planes, and the centre tap on VDD above the site. The tank "
+              f"routes add {routes['tank_route']:.3f} ohm a side and the centre tap's route "
+              f"{routes['centre_route']:.2f} ohm (layout script). Sizes and wiring capacitance "
+              f"are from each cell's own sign-off beside the {source}.", "",
+              "| cell | size (um) | area (um2) | wiring (fF) |", "|---|---|---|---|"]
+    for cell in ("vco_macro", "vco_core", "vco_buffer"):
+        width, height = run.size(cell)
+        lines.append(f"| {cell} | {width:.1f} x {height:.1f} | {run.area(cell):,.0f} | "
+                     f"{run.printed_figure(cell, cell + '.wiring_fF'):,.0f} |")
+    lines.append("")
     lines += LIMITS
 
     with open(os.path.join(out, "datasheet.md"), "w") as handle:
@@ -553,7 +577,8 @@ INTRO = [
     "| BAND1, BAND0 | CMOS input | sub-band code, 0 the highest band and 3 the lowest |",
     "| ISS_EN | CMOS input | high runs the core and the buffer |",
     "| ISS_1_EN | CMOS input | high adds the 1 mA tail branch (high-current mode) |",
-    "| OUTP, OUTN | CML output | buffer outputs, 200 fF load each |", "",
+    "| OUTP, OUTN | CML output | buffer outputs, 200 fF load each |",
+    "| INDP, INDN | analog | the inductor's terminals, met5 landing pads of the drawn macro |", "",
     "| ISS_EN | ISS_1_EN | mode | tail |", "|---|---|---|---|",
     "| 0 | any | standby | off |", "| 1 | 0 | low-current | 2 mA |",
     "| 1 | 1 | high-current | 3 mA |", "",
@@ -562,7 +587,7 @@ INTRO = [
 NOISE_BASIS = [
     "The phase noise is an estimate from .noise, because ngspice has no periodic noise "
     "analysis and its devices are silent in transient. The model bench runs .noise on the "
-    "extracted core at its operating point with the tank nodes held, and reads the pair's "
+    "core of the extracted macro at its operating point with the tank nodes held, and reads the pair's "
     "differential and the tail's common current and the varactor gate and bias node voltages. "
     "White noise enters Leeson's equation through a noise factor: the pair's noise near the "
     "carrier at the zero crossings, 2 gamma I / (pi V0 G), and the tail's near twice the "
@@ -582,9 +607,10 @@ LIMITS = [
     "## Basis of the figures", "",
     "Every figure above comes from one sign-off run, except the static tuning and the "
     "wake-up decay, which come from the make targets named beside them, and says whether it "
-    "is the model's or the transistors' on the extracted core. The buffer and the inductor are schematics in "
-    "every run, and the inductor is a lumped model with a Q of 10. The extraction holds "
-    "capacitance only, and the met5 tank routes' resistance is computed by the layout script. "
+    "is the model's or the transistors' on the extracted macro. Only the inductor is a "
+    "schematic in every run, a lumped model with a Q of 10. The extraction holds "
+    "capacitance only, and the resistance of the met5 tank routes and of the centre tap's "
+    "route is computed by the layout script. "
     "The model's phase noise is not checked against a periodic noise analysis, which this "
     "flow lacks. The VCO gain stretch row of the specification (120 MHz/V) is not met.", "",
 ]
