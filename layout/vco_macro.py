@@ -67,9 +67,14 @@ PAD_TOP = 216.0
 PAD = 20.0
 SITE = (-125.0, 220.0, 125.0, 470.0)
 CENTRE_PAD = (-10.0, 474.0, 10.0, 494.0)
-TRUNK = (330.0, 340.0)
-STRAP = (480.0, 490.0)
+TRUNK = (330.0, 350.0)
+STRAP = (474.0, 494.0)
 TOP = CENTRE_PAD[3]
+
+# The centre tap carries the whole tail current, and its drop when the core turns on reaches
+# VBV through the varactors' coupling MIMs, so its route is met4 and met5 in parallel.
+MET4_OHMS = 0.047
+PARALLEL_OHMS = 1.0 / (1.0 / MET4_OHMS + 1.0 / MET5_OHMS)
 
 
 class Shifted:
@@ -111,14 +116,16 @@ def draw_vco_macro(layout):
 
     # centre tap: VDD from the core's strip up the right side and over the site
     macro.box(MET4, 320.0, CORE_VDD[0], TRUNK[1], CORE_VDD[1])
-    macro.box(MET5, TRUNK[0], CORE_VDD[0], TRUNK[1], STRAP[1])
-    via4_array(macro, TRUNK[0], CORE_VDD[0], TRUNK[1], CORE_VDD[1])
-    macro.box(MET5, CENTRE_PAD[0], STRAP[0], TRUNK[1], STRAP[1])
-    macro.box(MET5, *CENTRE_PAD)
+    for layer in (MET4, MET5):
+        macro.box(layer, TRUNK[0], CORE_VDD[0], TRUNK[1], STRAP[1])
+        macro.box(layer, CENTRE_PAD[0], STRAP[0], TRUNK[1], STRAP[1])
+    for x1, y1, x2, y2 in ((TRUNK[0], CORE_VDD[0], TRUNK[1], CORE_VDD[1]),
+                           (TRUNK[0], STRAP[0], TRUNK[1], STRAP[1]), CENTRE_PAD):
+        via4_array(macro, x1, y1, x2, y2)
     macro.label(MET5, "VDD", 0.0, (CENTRE_PAD[1] + CENTRE_PAD[3]) / 2)
     trunk = (STRAP[1] - CORE_VDD[0]) / (TRUNK[1] - TRUNK[0])
     strap = (TRUNK[1] - 0.0) / (STRAP[1] - STRAP[0])
-    centre_route = MET5_OHMS * (trunk + strap)
+    centre_route = PARALLEL_OHMS * (trunk + strap)
 
     # pins that run straight down past the buffer
     for name, x in (("IREF", IREF_X), ("ISS_1_EN", ISS_1_EN_X), ("ISS_EN", ISS_EN_X),
