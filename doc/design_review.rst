@@ -6,8 +6,8 @@ specification and the locked limits alone, and each fault that a case could show
 A second pass over the plan later added one case (S1). The first circuit was then read net by
 net and rerun (C1 to C4), and the plans for the drawn core and the model were worked through
 the same way (P1 to P5). The drawn core and the model were then read and rerun (D1), and the
-plan for more phase-noise margin and a CI that fits two cores was worked through (Q1 to Q5;
-Q4 concerns the whole macro drawn, which is not built yet). The landed phase-noise work was
+plan for more phase-noise margin and a CI that fits two cores was worked through (Q1 to Q5,
+of which Q4, the whole macro drawn, was closed last). The landed phase-noise work was
 then read and rerun, and the plan beyond the specification worked through; of what they found,
 the on bank switch's oxide (D3), the mode change while running (E2), the band change while
 running (F2), the wake-up frequency (D2), the swept tuning curve (E1) and the crossings (E3)
@@ -17,7 +17,9 @@ Figures are from ``make check`` in ``.ci/run`` on a fresh clone of commit a9b6f1
 of D3, E2 and F2 from the same on commit 2bdb9b8 and of D2 on commit 31cb64d, whose
 whole-circuit benches simulate the
 extraction of the drawn vco_core with the buffer and the inductor on their schematics, except
-where the last column names another run or netlist.
+where the last column names another run or netlist. Those of Q4 are from the same on commit
+981ed1a, whose whole-circuit benches simulate the extraction of the drawn vco_macro with the
+inductor on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +276,22 @@ where the last column names another run or netlist.
      - ``time .ci/run`` on a fresh clone: 3,024 s of CPU (49 min 29 s user, 55 s system) and
        10 min 19 s of wall time on 8 cores, against 3,600 s. The README's Cost section
        gives every bench's share.
+   * - Q4
+     - A listed, drawn vco_macro hides vco_core's merged netlist, so every bench would
+       simulate Magic's per-finger extraction of the macro, and the model bench, which
+       splits a vco_core subcircuit and probes inside it, would fail.
+     - serious
+     - ``make merged`` merges the macro's fingers and joins its strings too, and
+       cievco24.toml names that file through ``extracted``. The model splits the flat macro
+       back into vco_core and vco_buffer by the instance names that the extraction keeps,
+       with the routes and pads in the core, and the decks probe the flat names. The drawn
+       fault's build, ``make merged``, remakes the file.
+     - Every bench of cievco24.toml simulates vco_macro's merged extraction, and signoff
+       names only tank_inductor as a schematic. Every binding and project row is met at
+       every corner and the model rows stand (phase_noise_margin_ff_cold -114.4 dBc/Hz,
+       tail_sensitivity_knee 0.9%). A time point costs about 0.31 ms of CPU against 0.39 ms
+       on the merged core with the buffer's schematic (tt tune run, 39.6 against 51.3 s),
+       and ``.ci/run`` took 3,043 s of CPU against 3,252 s before.
    * - Q5
      - After the tail levers the model fault's catch against -106 dBc/Hz shrinks to about
        1.4 dB or a miss, because three quarters of its lift is the diode's own flicker.

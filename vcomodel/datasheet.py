@@ -359,6 +359,7 @@ def write(run, folder, out):
               "| corner | mode | static slope, peak (MHz/V) | in-loop gain, peak (MHz/V) "
               "| in-loop against static at the steepest point | staircase peak, tune bench "
               "(MHz/V) |", "|---|---|---|---|---|---|"]
+    ratios = []
     for corner in sorted({row["corner"] for row in static_rows}, key=lambda name: name != "tt"):
         for mode in ("0", "1"):
             points = [row for row in static_rows if (row["corner"], row["mode"]) == (corner, mode)
@@ -368,16 +369,18 @@ def write(run, folder, out):
             steepest = max(points, key=lambda row: float(row["static_slope_mhz_per_v"]))
             ratio = (float(steepest["inloop_gain_mhz_per_v"])
                      / float(steepest["static_slope_mhz_per_v"]))
+            ratios.append(ratio)
             inloop = max(float(row["inloop_gain_mhz_per_v"]) for row in points)
             swept = run.row("vco_gain", corner, f"iss1_en={mode}")
             name = "high-current" if mode == "1" else "low-current"
             lines.append(f"| {corner} | {name} | {float(steepest['static_slope_mhz_per_v']):.0f} "
                          f"| {inloop:.0f} | {ratio:.2f} (code {steepest['code']}, "
                          f"{float(steepest['vtune_v']) + 0.05:.2f} V) | {swept:.0f} |")
+    shortfall = sorted(round(100 * (1 - ratio)) for ratio in ratios)
     lines += ["", "VBV takes up about 8 to 10% of a fast step at low VTUNE, where the varactors "
-              "are in inversion, and about 1% in depletion, so the in-loop gain is 3 to 4% below "
-              "the static slope where the gain peaks. The staircase column is from the "
-              f"{source}.", ""]
+              "are in inversion, and about 1% in depletion, so the in-loop gain is "
+              f"{shortfall[0]} to {shortfall[-1]}% below the static slope where the gain peaks. "
+              f"The staircase column is from the {source}.", ""]
 
     lines += ["## Phase noise", "", "![phase noise](datasheet_phase_noise.png)", ""]
     lines += NOISE_BASIS

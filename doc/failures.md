@@ -58,7 +58,7 @@ At ff_cold the tail's noise through the swing at the depletion knee of the C-V s
 | VBV at 40/50 of VDD | schematic | 659.0 | 2.450 | 3.126 | 51.1 |
 | varactor halved (48 fingers, one coupling MIM a side), bank unit 13.2 um, fixed MIM 13.1 um | schematic | 312.1 | 2.457 | 3.119 | -42.8 |
 
-VBV at 40/50 of VDD is the highest tap that the varactor oxide allows. With it the oxide bench on the extracted core gives 1.966 V at ff_cold and at most 1.962 V at the crossings with a 1.98 V supply, and 41/50 gives 2.006 V. The higher bias moves the step about 0.1 V up in VTUNE but keeps its slope, so the peak gain stays within 1%. Halving the varactor halves the span and the peak gain, and the larger bank unit that keeps the band edges then leaves gaps of about 40 MHz between the sub-bands. With this varactor each band spans 160 to 236 MHz on the extracted core, which is 115 to 169 MHz/V even if spread evenly over the 1.4 V of VTUNE, and the inversion-mode step puts about 80% of it into some 0.43 V, so the peak is 2.3 to 2.6 times the band's span per volt. 120 MHz/V would allow about 52 MHz a band, and the window at this corner would then need about 14 sub-bands with 30% overlap instead of four. The row stays pending with the present design's 548 MHz/V.
+VBV at 40/50 of VDD is the highest tap that the varactor oxide allows. With it the oxide bench on the extracted core gives 1.966 V at ff_cold and at most 1.962 V at the crossings with a 1.98 V supply, and 41/50 gives 2.006 V. The higher bias moves the step about 0.1 V up in VTUNE but keeps its slope, so the peak gain stays within 1%. Halving the varactor halves the span and the peak gain, and the larger bank unit that keeps the band edges then leaves gaps of about 40 MHz between the sub-bands. With this varactor each band spans 160 to 236 MHz on the extracted core, which is 115 to 169 MHz/V even if spread evenly over the 1.4 V of VTUNE, and the inversion-mode step puts about 80% of it into some 0.43 V, so the peak is 2.3 to 2.6 times the band's span per volt. 120 MHz/V would allow about 52 MHz a band, and the window at this corner would then need about 14 sub-bands with 30% overlap instead of four. The row stays pending with the present design's 543 MHz/V on the extracted macro (commit 981ed1a).
 
 ## Layout
 
@@ -88,6 +88,10 @@ VBV at 40/50 of VDD is the highest tap that the varactor oxide allows. With it t
 
 **Tail unit outside the common plate.** When the unit row went to a 2.5 um pitch for the 10/1 unit, the first A unit's source lay left of the met2 plate that joins the 2 mA device's sources, and LVS read it as a separate device. The common line now reaches the outermost source strip on met2.
 
+**Buffer via cuts off the grid.** The first drawing of vco_buffer failed DRC on via cuts off the 5 nm grid, because its cut rows were centred in boxes an odd number of 5 nm steps wide. Every box that holds cuts in the buffer is now a whole number of 10 nm across.
+
+**Centre tap's route moved VBV at wake-up.** The first macro fed the inductor's centre tap from the core's VDD strip on 10 um of met5 up the right side and over the site, 2.39 ohm. When ISS_EN rises, the tail's 3 mA then drops the tank's common mode by about 7 mV, and the varactors' coupling MIMs carry part of that step onto VBV. On the extracted macro at ff_cold the wake-up bench read VBV 2.0 mV low and the frequency 1.365 MHz high 150 ns after the edge (`make check` on commit 18446b9), against 0.8 mV and 1.13 MHz on the extracted core with the buffer's schematic and no route (commit 31cb64d). The route is now 20 um of met4 and met5 in parallel, 0.755 ohm, and the same bench reads 1.2 mV and 1.12 MHz (development run at ff_cold).
+
 ## Netlists and benches
 
 **Varactor on the wrong pins.** The first varactor had its gate on the drain pin, so the C-V bench read a flat 55 fF. The kit's pin order is d g s b.
@@ -113,6 +117,8 @@ VBV at 40/50 of VDD is the highest tap that the varactor oxide allows. With it t
 ## Model
 
 These notes come from development runs of the model bench on the merged extraction of vco_core (`signoff sim signoff/cievco24.toml model`).
+
+**Macro's netlist refused by the model.** The model splits the flat extraction of vco_macro back into vco_core and vco_buffer by the instance names that the extraction keeps (xcore_, xbuf_). Its first run stopped on two couplings of 5 and 3 aF from the buffer's gate string to the VTUNE route, which has no pin on vco_buffer. Such strays now land on VSS in the model's buffer, and the split still refuses more than 1 fF of them, or any device that joins the core to the buffer.
 
 **Pair flicker counted while the device is off.** The first sensitivity for the pair's flicker came from a DC current source across one pair device, 16 MHz/mA at tt (code 0, VTUNE 0.8 V), which put the flicker term near -110 dBc/Hz. That source keeps flowing while the device is off, whereas a device's own drain noise stops when it stops conducting, and while it carries the whole tail its noise only circulates inside it. The model bench now moves one pair device's gate onto its own net and offsets it by 5 and 15 mV (-28.5 and -28.7 MHz/V at tt, code 0, VTUNE 0.7 V), and refers the flicker to the gate through gm. The term is now about -131 dBc/Hz at tt.
 
