@@ -248,7 +248,7 @@ The model and the datasheet need numpy and matplotlib (requirements.txt). The pr
 
 ## Cost
 
-`.ci/run` on a fresh clone of commit 981ed1a, with an empty HOME on 8 cores, took 11 min 35 s of wall time and 3,043 s of CPU time (49 min 35 s user and 68 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. Every row keeps its corners.
+`.ci/run` on a fresh clone of commit 981ed1a, with an empty HOME on 8 cores, took 11 min 35 s of wall time and 3,043 s of CPU time (49 min 35 s user and 68 s system, from bash's `time`), against a budget of 3,600 s, so it needs about 26 minutes on two cores. The same run on commit c1e4e88, which changes only the documents, gave the same figures in 11 min 56 s and 3,180 s (51 min 49 s user and 71 s system). Every row keeps its corners.
 
 The table gives each bench's share. Runs and time points are counted from the ngspice logs of that sign-off run. The CPU time of one run comes from a development run of the bench alone at tt (`/usr/bin/time signoff sim signoff/cievco24.toml BENCH --corner tt --samples 0`, three such runs at a time) on commit 981ed1a, less about 5 s that each `signoff sim` spends before its first ngspice run, and the configurations' from `/usr/bin/time signoff run` of each. The last column multiplies the two.
 
