@@ -3,8 +3,8 @@
 
 * The run ends at 250 us, so a bias that settles after the 200 us of the row still gives a
 * figure. The wake-up bench starts the oscillator after the power-up wait.
-.param ramp=10u enable=250u
-.csparam enable=enable
+.param ramp=10u tstop=250u
+.csparam tstop=tstop
 
 * supply and reference ramp from 0
 * The op run takes the dc values, which are the settled state.
@@ -52,7 +52,7 @@ echo "settled: VBV $vbv_end V, VBB $vbb_end V, VBOFF $vboff_end V, VBON $vbon_en
 destroy all
 
 * steps of up to 50 ns, with the oscillator off
-tran 1n $&enable 0 50n
+tran 1n $&tstop 0 50n
 
 * settling to 1% of the settled value, from the start of the ramp
 let error_vbv = abs(v(xmacro.xcore.vbv) - $vbv_end)
@@ -71,9 +71,9 @@ foreach node vbv vbb vboff vbon gate
   let error = error_{$node}
   let band = band_{$node}
   let settle = -1
-  meas tran settle when error = $&band cross=last to=$&enable >> meas.log
-  meas tran error_at_enable find error at=$&enable >> meas.log
-  if settle > 0 & error_at_enable < band
+  meas tran settle when error = $&band cross=last to=$&tstop >> meas.log
+  meas tran error_at_end find error at=$&tstop >> meas.log
+  if settle > 0 & error_at_end < band
     let settle_us = settle*1e6
     echo "settle_{$node}_us = $&settle_us"
     if settle_us > settle_max_us
@@ -81,7 +81,7 @@ foreach node vbv vbb vboff vbon gate
     end
   else
     let settled = 0
-    echo "$node is not within 1% when ISS_EN rises"
+    echo "$node is not within 1% at the end of the run"
   end
 end
 if settled = 1
@@ -89,23 +89,22 @@ if settled = 1
 end
 
 * oxides during the ramp: varactor gate to VTUNE and to VSS, bank switch gate to source and drain
-let ramp_only = time lt enable
 let gate_p = v(xmacro.xcore.xvar.gp)
 let gate_n = v(xmacro.xcore.xvar.gn)
 let g0 = v(xmacro.xcore.xbank.g0)
 let g1 = v(xmacro.xcore.xbank.g1)
 let var = vector(4)
-let var[0] = vecmax(ramp_only*abs(gate_p - vtune))
-let var[1] = vecmax(ramp_only*abs(gate_n - vtune))
-let var[2] = vecmax(ramp_only*abs(gate_p))
-let var[3] = vecmax(ramp_only*abs(gate_n))
+let var[0] = vecmax(abs(gate_p - vtune))
+let var[1] = vecmax(abs(gate_n - vtune))
+let var[2] = vecmax(abs(gate_p))
+let var[3] = vecmax(abs(gate_n))
 * Units 1 and 2 are drawn exactly as unit 0 and are off here too, and the extraction cannot
 * tell their plates apart, so unit 0's plates stand for all three against both gates.
 let sw = vector(4)
-let sw[0] = vecmax(ramp_only*abs(g0 - v(xmacro.xcore.xbank.u0p)))
-let sw[1] = vecmax(ramp_only*abs(g0 - v(xmacro.xcore.xbank.u0n)))
-let sw[2] = vecmax(ramp_only*abs(g1 - v(xmacro.xcore.xbank.u0p)))
-let sw[3] = vecmax(ramp_only*abs(g1 - v(xmacro.xcore.xbank.u0n)))
+let sw[0] = vecmax(abs(g0 - v(xmacro.xcore.xbank.u0p)))
+let sw[1] = vecmax(abs(g0 - v(xmacro.xcore.xbank.u0n)))
+let sw[2] = vecmax(abs(g1 - v(xmacro.xcore.xbank.u0p)))
+let sw[3] = vecmax(abs(g1 - v(xmacro.xcore.xbank.u0n)))
 let vox = vecmax(var)
 let vsw = vecmax(sw)
 echo "ramp: varactor $&vox V, bank switch $&vsw V"

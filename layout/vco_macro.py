@@ -53,14 +53,16 @@ VBIAS_X = -16.0
 BUFFER_EN_X = 16.0
 OUT_X = 2.0
 
-# supplies: the core's met4 strips, the buffer's at its bottom edge
+# supplies: the core's met4 strips, and the buffer's at its bottom edge reaching met4 landing
+# pads beside it (in the buffer's frame), from which met5 drops rise to the core's strips
 CORE_VSS = (-3.5, -1.0)
 CORE_VDD = (-7.0, -4.5)
 BUFFER_VBB = (0.2, 0.7)
-BUFFER_VSS = (0.9, 1.9)
-BUFFER_VDD = (2.2, 4.4)
-VSS_DROP = (-54.0, -50.0)
-VDD_DROP = (62.0, 66.0)
+SUPPLY_DROPS = (
+    # landing pad, met4 from the buffer's strip, the core's strip
+    ((-54.0, -0.6, -50.0, 1.9), (-54.0, 0.9, -47.0, 1.9), CORE_VSS),
+    ((62.0, 2.2, 66.0, 4.4), (46.5, 2.2, 66.0, 4.4), CORE_VDD),
+)
 
 # inductor site above the core, pads on the tank planes below it, the centre tap above it
 PAD_TOP = 216.0
@@ -161,18 +163,14 @@ def draw_vco_macro(layout):
         vline(macro, MET3, x, BOTTOM, BUFFER_Y + 1.0, 1.0)
         macro.label(MET3, name, x, BOTTOM + 0.5)
 
-    # buffer supplies: met5 drops from the core's strips to landing pads beside the buffer
-    for drop, strip, core_strip, side in ((VSS_DROP, BUFFER_VSS, CORE_VSS, -1),
-                                          (VDD_DROP, BUFFER_VDD, CORE_VDD, 1)):
-        low = BUFFER_Y + strip[0] - (1.5 if side < 0 else 0.0)
-        high = BUFFER_Y + strip[1]
-        edge = side * BUFFER_HALF
-        macro.box(MET4, min(edge, drop[0]) - (0.5 if side > 0 else 0.0), BUFFER_Y + strip[0],
-                  max(edge, drop[1]), high)
-        macro.box(MET4, drop[0], low, drop[1], high)
-        via4_array(macro, drop[0], low, drop[1], high)
-        macro.box(MET5, drop[0], low, drop[1], core_strip[1])
-        via4_array(macro, drop[0], core_strip[0], drop[1], core_strip[1])
+    # buffer supplies
+    for (x1, y1, x2, y2), (rx1, ry1, rx2, ry2), core_strip in SUPPLY_DROPS:
+        low, high = BUFFER_Y + y1, BUFFER_Y + y2
+        macro.box(MET4, rx1, BUFFER_Y + ry1, rx2, BUFFER_Y + ry2)
+        macro.box(MET4, x1, low, x2, high)
+        via4_array(macro, x1, low, x2, high)
+        macro.box(MET5, x1, low, x2, core_strip[1])
+        via4_array(macro, x1, core_strip[0], x2, core_strip[1])
 
     # supply pins on the core's strips at the macro's left edge
     macro.label(MET4, "VSS", CORE_LEFT + 3.0, sum(CORE_VSS) / 2)
